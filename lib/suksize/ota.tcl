@@ -1,0 +1,86 @@
+namespace eval suksize::ota {
+    variable ports {VDD VSS INP INN OUTP OUTN VCM IBN}
+
+    # name kind nets; nets are d g s b for transistors, r0 r1 sub for resistors, top bottom for MiM
+    variable devices {
+        MB   nfet {IBN IBN VSS VSS}
+        M0   nfet {tail IBN VSS VSS}
+        M1A  nfet {o1a INP tail VSS}
+        M1B  nfet {o1b INN tail VSS}
+        MD1  nfet {VSS VSS VSS VSS}
+        M3A  pfet {o1a cm1 VDD VDD}
+        M3B  pfet {o1b cm1 VDD VDD}
+        R1A  xres {o1a cm1 VSS}
+        R1B  xres {o1b cm1 VSS}
+        M5A  pfet {OUTP o1a VDD VDD}
+        M5B  pfet {OUTN o1b VDD VDD}
+        M6A  nfet {OUTP ncm VSS VSS}
+        M6B  nfet {OUTN ncm VSS VSS}
+        RZA  xres {o1a za VSS}
+        RZB  xres {o1b zb VSS}
+        CCA  mim  {za OUTP}
+        CCB  mim  {zb OUTN}
+        RCA  xres {OUTP cms VSS}
+        RCB  xres {OUTN cms VSS}
+        M9   nfet {tail2 IBN VSS VSS}
+        M7   nfet {d7 cms tail2 VSS}
+        M8   nfet {d8 VCM tail2 VSS}
+        M10  pfet {d7 d7 VDD VDD}
+        M11  pfet {d8 d8 VDD VDD}
+        M12  pfet {ncm d7 VDD VDD}
+        M13  nfet {ncm ncm VSS VSS}
+    }
+
+    # Pairs that must match; the layout draws them interleaved.
+    variable matched {{M1A M1B} {M3A M3B} {M5A M5B} {M6A M6B} {M7 M8} {M10 M11}}
+}
+
+proc suksize::ota::kit_name {kind width} {
+    switch -- $kind {
+        nfet { return sky130_fd_pr__nfet_01v8 }
+        pfet { return sky130_fd_pr__pfet_01v8 }
+        mim  { return sky130_fd_pr__cap_mim_m3_1 }
+        xres {
+            set widths {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
+            foreach {value tag} $widths {
+                if {abs($width - $value) < 1e-6} {
+                    return sky130_fd_pr__res_xhigh_po_$tag
+                }
+            }
+            suksize::fail "res_xhigh_po has no width $width um"
+        }
+    }
+    suksize::fail "unknown device kind $kind"
+}
+
+# SPICE line of one device from its size entry
+proc suksize::ota::spice_line {name kind nets size} {
+    set model [kit_name $kind [dict get $size w]]
+    switch -- $kind {
+        nfet - pfet {
+            return [format "X%s %s %s W=%g L=%g nf=1 m=%d" $name [join $nets] $model \
+                [dict get $size w] [dict get $size l] [dict get $size m]]
+        }
+        xres {
+            return [format "X%s %s %s L=%g mult=1 m=1" $name [join $nets] $model [dict get $size l]]
+        }
+        mim {
+            return [format "X%s %s %s W=%g L=%g m=%d" $name [join $nets] $model \
+                [dict get $size w] [dict get $size l] [dict get $size m]]
+        }
+    }
+}
+
+proc suksize::ota::netlist {sizes {cell ota}} {
+    variable ports
+    variable devices
+    set lines [list ".subckt $cell [join $ports]"]
+    foreach {name kind nets} $devices {
+        if {![dict exists $sizes $name]} {
+            suksize::fail "no size for $name"
+        }
+        lappend lines [spice_line $name $kind $nets [dict get $sizes $name]]
+    }
+    lappend lines ".ends $cell"
+    return [join $lines \n]\n
+}

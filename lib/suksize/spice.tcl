@@ -1,0 +1,107 @@
+namespace eval suksize::spice {
+    variable running 0
+    variable finished [dict create]
+}
+
+# One folder and one thread for every ngspice run.
+proc suksize::spice::prepare {dir deck} {
+    file mkdir $dir
+    suksize::write_file [file join $dir .spiceinit] "set ngbehavior=hsa\nset num_threads=1\nset ngdebug=0\n"
+    suksize::write_file [file join $dir deck.sp] $deck
+    return $dir
+}
+
+proc suksize::spice::check_tool {} {
+    if {[auto_execok ngspice] eq ""} {
+        suksize::fail "ngspice not found on PATH"
+    }
+}
+
+# Run every job {name dir} with at most $jobs at once. Returns a dict name -> log text.
+# A run that exits non-zero or prints an error fails the whole call.
+proc suksize::spice::run_all {runs {jobs 0} {progress 1}} {
+    variable running
+    variable finished
+    check_tool
+    if {$jobs < 1} {
+        set jobs [suksize::core_count]
+    }
+    set finished [dict create]
+    set running 0
+    set queue $runs
+    set total [llength $runs]
+    set done 0
+    set failures {}
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $jobs && [llength $queue] > 0} {
+            set queue [lassign $queue run]
+            lassign $run name dir
+            start $name $dir
+        }
+        vwait suksize::spice::running
+        foreach name [dict keys $finished] {
+            if {[dict exists $finished $name reported]} {
+                continue
+            }
+            dict set finished $name reported 1
+            incr done
+            set status [dict get $finished $name status]
+            if {$progress} {
+                puts stderr [format "ngspice %3d/%d %-28s %s" $done $total $name $status]
+            }
+            if {$status ne "ok"} {
+                lappend failures "$name: $status"
+            }
+        }
+    }
+    if {[llength $failures] > 0} {
+        suksize::fail "ngspice failed: [join $failures {; }]"
+    }
+    set logs [dict create]
+    dict for {name entry} $finished {
+        dict set logs $name [dict get $entry log]
+    }
+    return $logs
+}
+
+proc suksize::spice::start {name dir} {
+    variable running
+    variable finished
+    set here [pwd]
+    cd $dir
+    set channel [open "|ngspice -b deck.sp 2>@1" r]
+    cd $here
+    fconfigure $channel -blocking 0
+    dict set finished $name [dict create log "" dir $dir]
+    fileevent $channel readable [list suksize::spice::collect $name $channel]
+    incr running
+}
+
+proc suksize::spice::collect {name channel} {
+    variable running
+    variable finished
+    set chunk [read $channel]
+    dict set finished $name log "[dict get $finished $name log]$chunk"
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status ok
+    if {[catch {close $channel} message]} {
+        set status "exit: [lindex [split $message \n] end]"
+    }
+    set log [dict get $finished $name log]
+    suksize::write_file [file join [dict get $finished $name dir] run.log] $log
+    if {$status eq "ok" && [regexp -line {^(Error|ERROR)\b.*$|^.*(simulation aborted|could not find a valid modelname|Timestep too small).*$} $log line]} {
+        set status "error: [string trim $line]"
+    }
+    dict set finished $name status $status
+    incr running -1
+}
+
+# Run one deck in its own folder and return the printed figures.
+proc suksize::spice::figures_of {name dir deck} {
+    prepare $dir $deck
+    set logs [run_all [list [list $name $dir]] 1 0]
+    return [suksize::figures [dict get $logs $name]]
+}

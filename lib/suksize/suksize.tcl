@@ -1,0 +1,108 @@
+package require Tcl 8.6
+
+namespace eval suksize {
+    variable libdir [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $libdir]]
+}
+
+# ERRORS
+
+proc suksize::fail {message} {
+    return -code error -errorcode {SUKSIZE} $message
+}
+
+# KIT
+
+proc suksize::pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set"
+    }
+    return $::env(PDK_ROOT)
+}
+
+proc suksize::kit_dir {} {
+    set kit sky130A
+    if {[info exists ::env(PDK)] && $::env(PDK) ne ""} {
+        set kit $::env(PDK)
+    }
+    set dir [file join [pdk_root] $kit]
+    if {![file isdirectory $dir]} {
+        fail "process kit $kit not found under [pdk_root]"
+    }
+    return $dir
+}
+
+proc suksize::model_lib {} {
+    set lib [file join [kit_dir] libs.tech combined sky130.lib.spice]
+    if {![file readable $lib]} {
+        fail "model library $lib not readable"
+    }
+    return $lib
+}
+
+# FILES
+
+proc suksize::read_file {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write to a temporary name and rename, so that a failed run never leaves a half-written file.
+proc suksize::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.part[pid]
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+proc suksize::build_dir {args} {
+    variable root
+    set dir [file join $root build {*}$args]
+    file mkdir $dir
+    return $dir
+}
+
+proc suksize::core_count {} {
+    if {[info exists ::env(SUKSIZE_JOBS)] && [string is integer -strict $::env(SUKSIZE_JOBS)]} {
+        return [expr {max(1, $::env(SUKSIZE_JOBS))}]
+    }
+    if {![catch {exec nproc} count] && [string is integer -strict $count]} {
+        return $count
+    }
+    return 1
+}
+
+# NUMBERS
+
+proc suksize::number {value what} {
+    if {![string is double -strict $value]} {
+        fail "$what is not a number: '$value'"
+    }
+    return [expr {double($value)}]
+}
+
+# Parse 'name = number' lines as ngspice prints them.
+proc suksize::figures {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set result [string tolower $name] [expr {double($value)}]
+        }
+    }
+    return $result
+}
+
+foreach part {design spice ota tables size schematic benches layout} {
+    source [file join $suksize::libdir $part.tcl]
+}
+unset part
+
+package provide suksize 0.1
