@@ -43,6 +43,6 @@ ota ota {
     pair_gm_id_min 18
     sat_margin 0.05
     ibias 10e-6
-    sizing_corner {ss 125 1.62}
+    sizing_corner {ss 125 1.62 low low}
     check_corners {{ss -40 1.62} {ff 125 1.98}}
 }

@@ -58,8 +58,10 @@ proc suksize::ota::spice_line {name kind nets size} {
     set model [kit_name $kind [dict get $size w]]
     switch -- $kind {
         nfet - pfet {
-            return [format "X%s %s %s W=%g L=%g nf=1 m=%d" $name [join $nets] $model \
-                [dict get $size w] [dict get $size l] [dict get $size m]]
+            # the kit symbol's diffusion geometry, so that our runs and xschem's netlist agree
+            set geometry {ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0}
+            return [format "X%s %s %s L=%g W=%g nf=1 %s mult=%d m=%d" $name [join $nets] $model \
+                [dict get $size l] [dict get $size w] $geometry [dict get $size m] [dict get $size m]]
         }
         xres {
             return [format "X%s %s %s L=%g mult=1 m=1" $name [join $nets] $model [dict get $size l]]

@@ -40,7 +40,7 @@ proc suksize::spice::run_all {runs {jobs 0} {progress 1}} {
         }
         vwait suksize::spice::running
         foreach name [dict keys $finished] {
-            if {[dict exists $finished $name reported]} {
+            if {[dict exists $finished $name reported] || ![dict exists $finished $name status]} {
                 continue
             }
             dict set finished $name reported 1
@@ -104,4 +104,41 @@ proc suksize::spice::figures_of {name dir deck} {
     prepare $dir $deck
     set logs [run_all [list [list $name $dir]] 1 0]
     return [suksize::figures [dict get $logs $name]]
+}
+
+# Model lines for a corner, composed from the kit's continuous models as its .lib sections do.
+# Including the pieces loads in well under a second, where '.lib sky130.lib.spice' takes ten.
+proc suksize::spice::models {process {res nom} {cap nom}} {
+    if {$process ni {tt ss ff sf fs}} {
+        suksize::fail "unknown process corner '$process'"
+    }
+    if {$res ni {nom low high} || $cap ni {nom low high}} {
+        suksize::fail "resistor and capacitor corners must be nom, low or high, not '$res' and '$cap'"
+    }
+    set base [file join [suksize::kit_dir] libs.tech combined]
+    if {![file isdirectory [file join $base continuous]]} {
+        suksize::fail "kit models not found under $base"
+    }
+    set rescap "[dict get {nom typical low low high high} $res]__cap_[dict get {nom typical low low high high} $cap]"
+    set lines {
+        ".param MC_MM_SWITCH=0"
+        ".param MC_PR_SWITCH=0"
+        ".param corner_factor=1"
+        ".param process_mc_factor=1"
+        ".param mismatch_factor=1"
+    }
+    foreach piece [list parameters_fet_$process parameters_res_$res parameters_cap_$cap \
+            models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        lappend lines ".include [file join $base continuous $piece.spice]"
+    }
+    foreach piece [list corners/$process.spice corners/$process/specialized_cells.spice \
+            rescap/res_${rescap}.spice rescap/res_${rescap}__lin.spice] {
+        lappend lines ".include [file join $base $piece]"
+    }
+    foreach line $lines {
+        if {[regexp {^\.include (.*)$} $line -> path] && ![file readable $path]} {
+            suksize::fail "kit model file $path not readable"
+        }
+    }
+    return [join $lines \n]
 }

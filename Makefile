@@ -1,0 +1,50 @@
+DESIGN ?= designs/ctdsm.tcl
+NAME := $(basename $(notdir $(DESIGN)))
+SUKSIZE := bin/suksize
+OTA := build/$(NAME)/ota
+LIB := $(wildcard lib/suksize/*.tcl)
+
+.PHONY: all tables size schematic benches layout signoff test unit reference views clean
+
+all: signoff
+
+tables: build/tables/done
+size: $(OTA)/sizes.tcl
+schematic: $(OTA)/ota.spice
+benches: build/$(NAME)/benches/done
+layout: $(OTA)/ota.gds
+
+build/tables/done: lib/suksize/tables.tcl lib/suksize/spice.tcl
+	$(SUKSIZE) tables
+	touch $@
+
+$(OTA)/sizes.tcl: build/tables/done $(DESIGN) $(LIB)
+	$(SUKSIZE) size $(DESIGN)
+
+$(OTA)/ota.spice: $(OTA)/sizes.tcl
+	$(SUKSIZE) schematic $(DESIGN)
+
+build/$(NAME)/benches/done: $(DESIGN) $(LIB)
+	$(SUKSIZE) benches $(DESIGN)
+	touch $@
+
+$(OTA)/ota.gds: $(OTA)/sizes.tcl
+	$(SUKSIZE) layout $(DESIGN)
+
+signoff: schematic benches layout
+	signoff run signoff/$(NAME).toml
+
+# Committed views, rebuilt from the flow's output
+views: schematic
+	cp $(OTA)/ota.sch schematics/ota.sch
+
+test: schematic benches layout unit reference
+
+unit:
+	tclsh tests/all.tcl
+
+reference:
+	python3 -m pytest -q tests/reference
+
+clean:
+	rm -rf build spec

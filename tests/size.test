@@ -1,0 +1,167 @@
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require suksize
+cd $root
+
+testConstraint tables [file exists [file join $root build tables done]]
+if {![testConstraint tables]} {
+    puts "size.test: build/tables is missing, so the sizing runs are skipped (make tables builds it)"
+}
+
+proc scratch {name text} {
+    set dir [file join [tcltest::temporaryDirectory] suksize_size]
+    file mkdir $dir
+    set path [file join $dir $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc design_text {{replace {}}} {
+    return [string map $replace [suksize::read_file designs/ctdsm.tcl]]
+}
+
+# SATURATION MARGIN CHECK
+
+test margins-just-past-limit "a margin 1 mV under the limit fails" -body {
+    suksize::size::check_margins {M1A {0.200 0.151}} 0.05
+} -match glob -result {{M1A 0.049*}}
+
+test margins-just-inside-limit "a margin 1 mV over the limit passes" -body {
+    suksize::size::check_margins {M1A {0.200 0.149}} 0.05
+} -result {}
+
+test margins-worst-first-a "the worst device comes first, given first" -body {
+    lindex [suksize::size::check_margins {M0 {0.10 0.09} M9 {0.10 0.07}} 0.05] 0 0
+} -result M0
+
+test margins-worst-first-b "the worst device comes first, given last" -body {
+    lindex [suksize::size::check_margins {M9 {0.10 0.07} M0 {0.10 0.09}} 0.05] 0 0
+} -result M0
+
+test worst-margin-a "least margin, smaller one first" -body {
+    lindex [suksize::size::worst_margin {M7 {0.3 0.2} M8 {0.3 0.1}}] 0
+} -result M7
+
+test worst-margin-b "least margin, smaller one last" -body {
+    lindex [suksize::size::worst_margin {M8 {0.3 0.1} M7 {0.3 0.2}}] 0
+} -result M7
+
+test margins-garbled "a non-numeric Vds fails" -body {
+    suksize::size::check_margins {M1A {abc 0.1}} 0.05
+} -returnCodes error -match glob -result {*Vds of M1A*}
+
+test margins-short-entry "an entry without Vdsat fails" -body {
+    suksize::size::check_margins {M1A {0.2}} 0.05
+} -returnCodes error -match glob -result {*not {vds vdsat}*}
+
+test margins-empty "no margins at all fails" -body {
+    suksize::size::check_margins {} 0.05
+} -returnCodes error -match glob -result {*no saturation margins*}
+
+# PASSIVES
+
+test xres-hand "a 0.35 um bar of 100 squares is about 2000 ohm per square plus its heads" -body {
+    set value [suksize::size::xres_value 0.35 35.0592]
+    expr {abs($value - (2000.0 * 35 / 0.2712 + 2 * 188.2 / 1.6812)) < 1.0}
+} -result 1
+
+test xres-round-trip "xres_size gives the asked resistance within 1 %" -body {
+    set size [suksize::size::xres_size 400e3]
+    set value [suksize::size::xres_value [dict get $size w] [dict get $size l]]
+    expr {abs($value / 400e3 - 1) < 0.01}
+} -result 1
+
+test xres-too-small "a resistance below the contact heads fails" -body {
+    suksize::size::xres_size 10
+} -returnCodes error -match glob -result {*no res_xhigh_po bar*}
+
+test mim-hand "a 12 um square MiM holds 2 fF/um2 on its grown area" -body {
+    set value [suksize::size::mim_value {w 12 l 12}]
+    expr {abs($value - 2e-15 * 12.15 * 12.15) < 1e-18}
+} -result 1
+
+test mim-too-small "a capacitor below the minimum side fails" -body {
+    suksize::size::mim_size 1e-15
+} -returnCodes error -match glob -result {*2 um minimum*}
+
+# LOAD
+
+test load-hand "the load is the largest trim code at high density with R_next parallel R_sum1" -body {
+    set design [suksize::design::read designs/ctdsm.tcl]
+    set load [suksize::benches::ota_load $design]
+    set c_expected [expr {1.0 / (64e6 * 50e3) / 0.59 * 1.115}]
+    list [expr {abs([dict get $load c_load] / $c_expected - 1) < 1e-9}] \
+        [expr {abs([dict get $load r_load] - 50e3 * 100e3 / 150e3) < 1e-6}]
+} -result {1 1}
+
+# DESIGN FILE
+
+test design-missing "a missing design file fails" -body {
+    suksize::design::read [file join [tcltest::temporaryDirectory] nothing.tcl]
+} -returnCodes error -match glob -result {*does not exist*}
+
+test design-garbled "an unbalanced design file fails" -body {
+    suksize::design::read [scratch garbled.tcl [string range [design_text] 0 end-3]]
+} -returnCodes error -match glob -result {*design file*}
+
+test design-unknown-command "a design file may only use design commands" -body {
+    suksize::design::read [scratch unknown.tcl "[design_text]\nexec ls\n"]
+} -returnCodes error -match glob -result {*invalid command name*}
+
+test design-no-ota "a design without an ota section fails" -body {
+    set text [design_text]
+    set text [string range $text 0 [string first "# FIRST OP-AMP" $text]-1]
+    suksize::design::read [scratch no_ota.tcl $text]
+} -returnCodes error -match glob -result {*no 'ota' section*}
+
+test targets-phase-margin "a phase margin of 90 degrees is refused" -body {
+    suksize::size::targets [suksize::design::read [scratch pm.tcl [design_text {"pm_min 55" "pm_min 90"}]]]
+} -returnCodes error -match glob -result {*phase margin of 90*}
+
+test targets-corner "a garbled corner is refused" -body {
+    suksize::size::targets [suksize::design::read [scratch corner.tcl [design_text {"{ss -40 1.62}" "{ss cold 1.62}"}]]]
+} -returnCodes error -match glob -result {*is not*}
+
+test targets-missing-key "a missing target is refused and named" -body {
+    suksize::size::targets [suksize::design::read [scratch key.tcl [design_text {"noise_max 70e-9" ""}]]]
+} -returnCodes error -match glob -result {*lacks noise_max*}
+
+test targets-text "a target that is not a number is refused" -body {
+    suksize::size::targets [suksize::design::read [scratch text.tcl [design_text {"ugb_min 96e6" "ugb_min fast"}]]]
+} -returnCodes error -match glob -result {*ugb_min*not a number*}
+
+# SIZING FROM THE TABLES
+
+test size-impossible-ugb "a unity-gain bandwidth of 5 GHz is refused and nothing is written" -constraints tables -body {
+    set design [scratch fast.tcl [design_text {"ugb_min 96e6" "ugb_min 5e9" "design ctdsm" "design impossible"}]]
+    set failed [catch {exec [info nameofexecutable] bin/suksize size $design 2>@1} output]
+    list $failed [string match "*suksize: error:*" $output] [file exists build/impossible/ota/sizes.tcl]
+} -cleanup {
+    file delete -force build/impossible
+} -result {1 1 0}
+
+test size-impossible-gm-id "a pair gm/ID above the weak-inversion peak is refused" -constraints tables -body {
+    set design [scratch gmid.tcl [design_text {"pair_gm_id_min 18" "pair_gm_id_min 18\n    gm_id_pair 40"}]]
+    set failed [catch {exec [info nameofexecutable] bin/suksize size $design 2>@1} output]
+    list $failed [string match "*above the weak-inversion peak*" $output]
+} -result {1 1}
+
+test size-low-gm-id "a pair gm/ID below the required 18 S/A is refused" -constraints tables -body {
+    set design [scratch lowgmid.tcl [design_text {"pair_gm_id_min 18" "pair_gm_id_min 18\n    gm_id_pair 15"}]]
+    set failed [catch {exec [info nameofexecutable] bin/suksize size $design 2>@1} output]
+    list $failed [string match "*below the required 18*" $output]
+} -result {1 1}
+
+test size-saturation-named "a margin nobody can meet is refused with the device named" -constraints tables -body {
+    set design [scratch margin.tcl [design_text {"sat_margin 0.05" "sat_margin 0.9" "design ctdsm" "design margin"}]]
+    set failed [catch {exec [info nameofexecutable] bin/suksize size $design 2>@1} output]
+    list $failed [regexp {M[0-9A-Z]+ leaves saturation at} $output] [file exists build/margin/ota/sizes.tcl]
+} -cleanup {
+    file delete -force build/margin
+} -result {1 1 0}
+
+cleanupTests
