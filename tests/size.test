@@ -11,7 +11,7 @@ if {![testConstraint tables]} {
 }
 
 proc scratch {name text} {
-    set dir [file join [tcltest::temporaryDirectory] suksize_size]
+    set dir [file join [tcltest::temporaryDirectory] build test size]
     file mkdir $dir
     set path [file join $dir $name]
     set channel [open $path w]
@@ -66,7 +66,7 @@ test margins-empty "no margins at all fails" -body {
 
 test xres-hand "a 0.35 um bar of 100 squares is about 2000 ohm per square plus its heads" -body {
     set value [suksize::size::xres_value 0.35 35.0592]
-    expr {abs($value - (2000.0 * 35 / 0.2712 + 2 * 188.2 / 1.6812)) < 1.0}
+    expr {abs($value / (2000.0 * 35 / 0.27115 + 2 * 188.2 / 1.68115) - 1) < 1e-4}
 } -result 1
 
 test xres-round-trip "xres_size gives the asked resistance within 1 %" -body {

@@ -360,7 +360,7 @@ proc suksize::size::first_cut {targets load omega pole_ratio} {
     # input pair
     set l_pair [dict get $s l_pair]
     set gm_id [dict get $s gm_id_pair]
-    lassign [suksize::tables::max_gm_id $n $l_pair 0.4 0.2] peak
+    set peak [dict get [suksize::tables::max_gm_id $n $l_pair 0.4 0.2] gm_id]
     if {$gm_id < [dict get $targets pair_gm_id_min]} {
         suksize::fail "input pair gm/ID of $gm_id S/A is below the required [dict get $targets pair_gm_id_min] S/A"
     }
