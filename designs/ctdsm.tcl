@@ -41,8 +41,12 @@ ota ota {
     noise_max 70e-9
     current_max 0.4e-3
     pair_gm_id_min 18
+    pair_gm_id_corner {tt 27 1.8}
     sat_margin 0.05
     ibias 10e-6
     sizing_corner {ss 125 1.62 low low}
     check_corners {{ss -40 1.62} {ff 125 1.98}}
+    verify_processes {{tt nom nom} {ss low low} {ff high high}}
+    verify_temps {-40 125}
+    verify_vdds {1.62 1.98}
 }

@@ -16,7 +16,7 @@ foreach needed [list $netlist $sizes_file build/tables/done] {
 }
 set design [suksize::design::read designs/ctdsm.tcl]
 set targets [suksize::size::targets $design]
-set load [suksize::benches::ota_load $design]
+set setup [suksize::benches::setup $design]
 set ibias [dict get $targets ibias]
 set limit [dict get $targets sat_margin]
 set sizes [suksize::read_file $sizes_file]
@@ -24,8 +24,8 @@ set work [file join build test ota_op]
 file delete -force $work
 
 proc margins_at {corner} {
-    global netlist ibias load work
-    return [suksize::size::simulated_margins $netlist $corner $ibias $load [file join $work [join $corner _]]]
+    global netlist setup work
+    return [suksize::size::simulated_margins $netlist $corner $setup [file join $work [join $corner _]]]
 }
 
 proc described {failing} {
@@ -64,7 +64,7 @@ test table-against-simulation "table margins lie within 60 mV of the simulated o
 } -result {}
 
 test missing-netlist "a missing netlist fails" -body {
-    suksize::size::simulated_margins build/test/none.spice {tt 27 1.8} $ibias $load [file join $work missing]
+    suksize::size::simulated_margins build/test/none.spice {tt 27 1.8} $setup [file join $work missing]
 } -returnCodes error -match glob -result {*ngspice failed*}
 
 cleanupTests

@@ -62,6 +62,29 @@ test margins-empty "no margins at all fails" -body {
     suksize::size::check_margins {} 0.05
 } -returnCodes error -match glob -result {*no saturation margins*}
 
+# WORST OVER CORNERS
+
+proc corner_figures {gain ugb pm noise current} {
+    return [dict create gain_db $gain ugb_mhz $ugb pm_deg $pm vn_nv $noise i_supply_ua $current]
+}
+
+test worst-first-corner "least and greatest taken from the first corner" -body {
+    set worst [suksize::size::worst [dict create a [corner_figures 50 90 50 30 400] b [corner_figures 60 120 70 20 300]]]
+    list [lindex [dict get $worst gain_db] 1] [lindex [dict get $worst ugb_mhz] 1] [lindex [dict get $worst pm_deg] 1] \
+        [lindex [dict get $worst vn_nv] 1] [lindex [dict get $worst i_supply_ua] 1]
+} -result {a a a a a}
+
+test worst-second-corner "least and greatest taken from the second corner" -body {
+    set worst [suksize::size::worst [dict create a [corner_figures 60 120 70 20 300] b [corner_figures 50 90 50 30 400]]]
+    list [lindex [dict get $worst gain_db] 0] [lindex [dict get $worst ugb_mhz] 0] [lindex [dict get $worst pm_deg] 0] \
+        [lindex [dict get $worst vn_nv] 0] [lindex [dict get $worst i_supply_ua] 0]
+} -result {50 90 50 30 400}
+
+test candidate-allowance "the candidate netlist carries the wiring allowance inside the subcircuit" -body {
+    set text [suksize::size::candidate_netlist [suksize::read_file tests/cases/ota_sizes_probe.tcl] {1.2e-13 1e-13}]
+    list [regexp {\nCWA o1a VSS 1.2e-13\n} $text] [regexp {\nCWN OUTN VSS 1e-13\n\.ends\s*$} $text]
+} -result {1 1}
+
 # PASSIVES
 
 test xres-hand "a 0.35 um bar of 100 squares is about 2000 ohm per square plus its heads" -body {
@@ -145,15 +168,19 @@ test size-impossible-ugb "a unity-gain bandwidth of 5 GHz is refused and nothing
 } -result {1 1 0}
 
 test size-impossible-gm-id "a pair gm/ID above the weak-inversion peak is refused" -constraints tables -body {
-    set design [scratch gmid.tcl [design_text {"pair_gm_id_min 18" "pair_gm_id_min 18\n    gm_id_pair 40"}]]
+    set design [scratch gmid.tcl [design_text {"pair_gm_id_min 18" "pair_gm_id_min 18\n    gm_id_pair 40" "design ctdsm" "design gmid"}]]
     set failed [catch {exec [info nameofexecutable] bin/suksize size $design 2>@1} output]
     list $failed [string match "*above the weak-inversion peak*" $output]
+} -cleanup {
+    file delete -force build/gmid
 } -result {1 1}
 
 test size-low-gm-id "a pair gm/ID below the required 18 S/A is refused" -constraints tables -body {
-    set design [scratch lowgmid.tcl [design_text {"pair_gm_id_min 18" "pair_gm_id_min 18\n    gm_id_pair 15"}]]
+    set design [scratch lowgmid.tcl [design_text {"pair_gm_id_min 18" "pair_gm_id_min 18\n    gm_id_pair 15" "design ctdsm" "design lowgmid"}]]
     set failed [catch {exec [info nameofexecutable] bin/suksize size $design 2>@1} output]
     list $failed [string match "*below the required 18*" $output]
+} -cleanup {
+    file delete -force build/lowgmid
 } -result {1 1}
 
 test size-saturation-named "a margin nobody can meet is refused with the device named" -constraints tables -body {

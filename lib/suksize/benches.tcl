@@ -4,40 +4,43 @@ namespace eval suksize::benches {
 
 # LOAD OF THE FIRST OP-AMP
 
-# The integrating capacitor at the largest trim code and high MiM density, with the next
-# integrator's input resistor and the a1 summing resistor in parallel.
+# The integrating capacitor with the next integrator's input resistor and the a1 summing
+# resistor in parallel. c_load is the largest trim code at high MiM density, for sizing;
+# the benches set the code for each corner from the trim rule.
 proc suksize::benches::ota_load {design} {
-    set fs [suksize::design::value $design {loop fs}]
-    set c1 1.0
-    if {[dict exists $design coefficients c1]} {
-        set c1 [suksize::design::value $design {coefficients c1}]
-    }
-    set r_in [suksize::design::value $design {network r_in}]
-    set rc_low [suksize::design::value $design {network rc_low}]
+    set bank [suksize::trim::bank $design]
     set cap_high [suksize::design::value $design {network cap_high}]
     set r_next [suksize::design::value $design {network r_next}]
     set r_sum [suksize::design::value $design {network r_sum1}]
-    foreach {name value} [list fs $fs c1 $c1 r_in $r_in rc_low $rc_low cap_high $cap_high r_next $r_next r_sum1 $r_sum] {
+    foreach {name value} [list cap_high $cap_high r_next $r_next r_sum1 $r_sum] {
         if {$value <= 0} {
             suksize::fail "design value $name must be positive, not $value"
         }
     }
-    set c_nominal [expr {1.0 / ($fs * $c1 * $r_in)}]
-    set c_load [expr {$c_nominal / $rc_low * $cap_high}]
+    set c_load [expr {[suksize::trim::drawn $bank [dict get $bank top]] * $cap_high}]
     set r_load [expr {$r_next * $r_sum / ($r_next + $r_sum)}]
-    return [dict create c_nominal $c_nominal c_load $c_load r_load $r_load]
+    return [dict create c_nominal [dict get $bank c_nominal] c_load $c_load r_load $r_load]
+}
+
+proc suksize::benches::setup {design} {
+    return [dict create load [ota_load $design] bank [suksize::trim::bank $design] \
+        ibias [suksize::design::value $design {ota ota ibias}]]
 }
 
 # DECKS
 
-proc suksize::benches::fixture {load ibias} {
-    set cl [format %.4g [dict get $load c_load]]
-    set rl [format %.4g [dict get $load r_load]]
-    return [string map [list @CL@ $cl @RL@ $rl @IB@ [format %.4g $ibias]] {
+proc suksize::benches::fixture {setup} {
+    set load [dict get $setup load]
+    set map [list @CL@ [format %.4g [dict get $load c_load]] @RL@ [format %.4g [dict get $load r_load]] \
+        @IB@ [format %.4g [dict get $setup ibias]]]
+    return [string map $map {
 VDD vdd 0 {vdd}
 VCM vcm 0 {vdd/2}
 IB vdd ibn @IB@
 XDUT vdd 0 inp inn outp outn vcm ibn ota
+
+* start the operating point at mid-supply; without it a cold fast corner can settle railed
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(fa)={vdd/2} v(fb)={vdd/2}
 
 * DC feedback only; the inductors open the loop above a fraction of a hertz
 LFA outp fa 1e12
@@ -48,7 +51,7 @@ VIN vin 0 dc 0 ac 1
 EINP inp vcm vol='v(fb)-v(vcm)+v(vin)/2'
 EINN inn vcm vol='v(fa)-v(vcm)-v(vin)/2'
 
-* first integrator load
+* first integrator load, set to the corner's trim code below
 RLA outp vcm @RL@ noisy=0
 RLB outn vcm @RL@ noisy=0
 CLA outp vcm @CL@
@@ -56,8 +59,11 @@ CLB outn vcm @CL@
 }]
 }
 
-proc suksize::benches::deck {name load ibias} {
-    set fixture [fixture $load $ibias]
+proc suksize::benches::deck {name setup} {
+    set body [fixture $setup]
+    append body [suksize::trim::bench_devices [dict get $setup bank]]
+    set trim [suksize::trim::bench_control [dict get $setup bank] [dict get $setup load r_load] \
+        {c_load cla c_load clb r_load rla r_load rlb}]
     switch -- $name {
         ota_ac {
             set title "* ota open-loop gain, unity-gain bandwidth and phase margin with the integrator load"
@@ -71,7 +77,8 @@ meas ac ugb_hz when gdb=0
 meas ac phase_ugb find phase when gdb=0
 let ugb_mhz = ugb_hz/1e6
 let pm_deg = 180+phase_ugb
-print ugb_mhz pm_deg
+echo "ugb_mhz = $&ugb_mhz"
+echo "pm_deg = $&pm_deg"
 }
         }
         ota_noise {
@@ -80,7 +87,7 @@ print ugb_mhz pm_deg
 noise v(outp,outn) vin lin 1 1e6 1e6
 setplot noise1
 let vn_nv = inoise_spectrum*1e9
-print vn_nv
+echo "vn_nv = $&vn_nv"
 }
         }
         ota_op {
@@ -89,15 +96,17 @@ print vn_nv
 op
 let i_supply_ua = -i(vdd)*1e6
 let vocm_mv = ((v(outp)+v(outn))/2-v(vcm))*1e3
-let vod_mv = (v(outp)-v(outn))*1e3
-print i_supply_ua vocm_mv vod_mv
+let vos_mv = (v(outp)-v(outn))*1e3
+echo "i_supply_ua = $&i_supply_ua"
+echo "vocm_mv = $&vocm_mv"
+echo "vos_mv = $&vos_mv"
 }
         }
         default {
             suksize::fail "unknown bench $name"
         }
     }
-    return "$title\n$fixture\n.control$control.endc\n.end\n"
+    return "$title\n$body\n.control\n$trim\n$control.endc\n.end\n"
 }
 
 # The same deck with models, temperature, supply and netlist, for runs of our own.
@@ -124,12 +133,11 @@ proc suksize::benches::main {args} {
     }
     set design [suksize::design::read [lindex $args 0]]
     set name [dict get $design design]
-    set load [ota_load $design]
-    set ibias [suksize::design::value $design {ota ota ibias}]
+    set setup [setup $design]
     set dir [suksize::build_dir $name benches]
     variable names
     foreach bench $names {
-        suksize::write_file [file join $dir $bench.sp] [deck $bench $load $ibias]
+        suksize::write_file [file join $dir $bench.sp] [deck $bench $setup]
         puts "wrote [file join build $name benches $bench.sp]"
     }
 }

@@ -1,14 +1,15 @@
 namespace eval suksize::size {
     # Sizing choices; a design may override any of them in its ota section.
     variable choices {
-        l_pair 0.35  gm_id_pair 18.5
+        l_pair 0.35  gm_id_pair 21
         l_load 0.35  gm_id_second 10
         l_sink 0.5   gm_id_sink 10
-        l_bias 1     gm_id_bias 16
+        l_bias 0.5   gm_id_bias 18
         l_cmfb 0.5   gm_id_cmfb 18  gm_id_diode 10
-        pole_ratio 1.3  cc_ratio 1.0  ugb_margin 1.15
-        first_gain 250  sense_ratio 6  zero_factor 3
-        w_unit_max 5  w_total_max 2000  bias_units 2
+        pole_ratio 1.0  cc_ratio 1.0  ugb_margin 1.3
+        first_gain 250  sense_ratio 6  zero_factor 2  zero_factor_max 2.5
+        wiring_stage1 120e-15  wiring_output 100e-15
+        w_unit_max 5  w_total_max 2000  bias_units 2  cmfb_units 2
         iterations 8
     }
     variable mim_density 2e-15
@@ -260,7 +261,7 @@ proc suksize::size::currents_of {sizes ibias} {
 }
 
 # Vds and Vdsat of every transistor from an ngspice operating point of the netlist.
-proc suksize::size::simulated_margins {netlist corner ibias load dir} {
+proc suksize::size::simulated_margins {netlist corner setup dir} {
     set transistors {}
     foreach {device kind nets} $suksize::ota::devices {
         if {$kind in {nfet pfet} && [lsort -unique $nets] ne "VSS"} {
@@ -275,8 +276,8 @@ proc suksize::size::simulated_margins {netlist corner ibias load dir} {
         }
         append control "print ${name}_vds ${name}_vdsat\n"
     }
-    set body [suksize::benches::deck ota_op $load $ibias]
-    regsub {\.control.*\.endc} $body ".control\n$control.endc" body
+    set body [suksize::benches::deck ota_op $setup]
+    regsub {\nop\nlet i_supply_ua.*\.endc} $body "\n$control.endc" body
     set figures [suksize::spice::figures_of op_[join [lrange $corner 0 2] _] $dir \
         [suksize::benches::standalone $body $corner $netlist]]
     set margins [dict create]
@@ -328,12 +329,12 @@ proc suksize::size::targets {design} {
     if {$pm <= 0 || $pm >= 90} {
         suksize::fail "a phase margin of $pm degrees cannot be met by a two-stage Miller op-amp"
     }
-    foreach key {sizing_corner check_corners} {
+    foreach key {sizing_corner pair_gm_id_corner check_corners} {
         if {![dict exists $spec $key]} {
             suksize::fail "ota section lacks $key"
         }
     }
-    set corners [list [dict get $spec sizing_corner] {*}[dict get $spec check_corners]]
+    set corners [list [dict get $spec sizing_corner] [dict get $spec pair_gm_id_corner] {*}[dict get $spec check_corners]]
     foreach corner $corners {
         if {[llength $corner] ni {3 5} || [lindex $corner 0] ni {tt ss ff}
                 || ![string is double -strict [lindex $corner 1]] || ![string is double -strict [lindex $corner 2]]
@@ -342,7 +343,26 @@ proc suksize::size::targets {design} {
         }
     }
     dict set targets sizing_corner [dict get $spec sizing_corner]
+    if {![dict exists $spec pair_gm_id_corner]} {
+        suksize::fail "ota section lacks pair_gm_id_corner"
+    }
+    dict set targets pair_gm_id_corner [dict get $spec pair_gm_id_corner]
     dict set targets check_corners [dict get $spec check_corners]
+    foreach key {verify_processes verify_temps verify_vdds} {
+        if {![dict exists $spec $key] || [llength [dict get $spec $key]] == 0} {
+            suksize::fail "ota section lacks $key"
+        }
+        dict set targets $key [dict get $spec $key]
+    }
+    foreach process [dict get $targets verify_processes] {
+        if {[llength $process] != 3 || [lindex $process 0] ni {tt ss ff sf fs}
+                || [lindex $process 1] ni {nom low high} || [lindex $process 2] ni {nom low high}} {
+            suksize::fail "verify process '$process' is not {process res cap}"
+        }
+    }
+    foreach value [concat [dict get $targets verify_temps] [dict get $targets verify_vdds]] {
+        suksize::number $value "verify temperature or supply"
+    }
     dict set targets settings [settings $spec]
     return $targets
 }
@@ -357,28 +377,35 @@ proc suksize::size::first_cut {targets load omega pole_ratio} {
     set r_load [dict get $load r_load]
     set ibias [dict get $targets ibias]
 
-    # input pair
+    # input pair: its current density gives the required gm/ID at the nominal corner, and
+    # the sizing corner's gm/ID at that density sets the current
     set l_pair [dict get $s l_pair]
     set gm_id [dict get $s gm_id_pair]
-    set peak [dict get [suksize::tables::max_gm_id $n $l_pair 0.4 0.2] gm_id]
+    set nominal [dict get $targets pair_gm_id_corner]
+    set n_nominal [handle nfet_01v8 $nominal]
+    set peak [dict get [suksize::tables::max_gm_id $n_nominal $l_pair 0.4 0.2] gm_id]
     if {$gm_id < [dict get $targets pair_gm_id_min]} {
         suksize::fail "input pair gm/ID of $gm_id S/A is below the required [dict get $targets pair_gm_id_min] S/A"
     }
     if {$gm_id > $peak} {
-        suksize::fail "input pair gm/ID of $gm_id S/A is above the weak-inversion peak of [format %.1f $peak] S/A at [corner_name $corner]"
+        suksize::fail "input pair gm/ID of $gm_id S/A is above the weak-inversion peak of [format %.1f $peak] S/A at [corner_name $nominal]"
     }
+    set density [dict get [suksize::tables::point $n_nominal $l_pair \
+        [suksize::tables::vgs_for $n_nominal $l_pair gm_id $gm_id 0.4 0.2] 0.4 0.2] id_w]
+    set gm_id_here [dict get [suksize::tables::point $n $l_pair \
+        [suksize::tables::vgs_for $n $l_pair id_w $density 0.4 0.2] 0.4 0.2] gm_id]
     set c_comp [expr {[dict get $s cc_ratio] * $c_load}]
     set gm1 [expr {$omega * $c_comp}]
 
     # tail current in whole bias units
     set bias_units [expr {int([dict get $s bias_units])}]
     set unit [expr {$ibias / $bias_units}]
-    set tail_units [expr {max(2, 2 * int(ceil($gm1 / $gm_id / $unit)))}]
+    set tail_units [expr {max(2, 2 * int(ceil($gm1 / $gm_id_here / $unit)))}]
     set i1 [expr {$tail_units * $unit / 2.0}]
-    set gm1 [expr {$gm_id * $i1}]
+    set gm1 [expr {$gm_id_here * $i1}]
     set c_comp [expr {$gm1 / $omega}]
 
-    set width [expr {$i1 / [dict get [suksize::tables::point $n $l_pair [suksize::tables::vgs_for $n $l_pair gm_id $gm_id 0.4 0.2] 0.4 0.2] id_w]}]
+    set width [expr {$i1 / $density}]
     set w_max [dict get $s w_unit_max]
     set pair_units [expr {4 * int(ceil($width / (4.0 * $w_max)))}]
     set w_pair [grid [expr {$width / $pair_units}]]
@@ -390,7 +417,6 @@ proc suksize::size::first_cut {targets load omega pole_ratio} {
     set w_bias [unit_width $n [dict get $s l_bias] [dict get $s gm_id_bias] $unit 0.25 0 "bias mirror"]
     dict set sizes MB [list kind nfet w $w_bias l [dict get $s l_bias] m $bias_units]
     dict set sizes M0 [list kind nfet w $w_bias l [dict get $s l_bias] m $tail_units]
-    dict set sizes M9 [list kind nfet w $w_bias l [dict get $s l_bias] m $tail_units]
     dict set sizes M1A [list kind nfet w $w_pair l $l_pair m $pair_units]
     dict set sizes M1B [list kind nfet w $w_pair l $l_pair m $pair_units]
     dict set sizes MD1 [list kind nfet w $w_pair l $l_pair m 4]
@@ -401,9 +427,9 @@ proc suksize::size::first_cut {targets load omega pole_ratio} {
     set vsg5 [suksize::tables::vgs_for $p $l_load gm_id $gm_id5 0.8 0]
     set point5 [suksize::tables::point $p $l_load $vsg5 0.8 0]
     variable drain_c_w
-    set c_pair [expr {$drain_c_w * $pair_units * $w_pair}]
+    set c_pair [expr {$drain_c_w * $pair_units * $w_pair + [dict get $s wiring_stage1]}]
     set c_stage1 $c_pair
-    set c_output $c_load
+    set c_output [expr {$c_load + [dict get $s wiring_output]}]
     set gm5 0.0
     set converged 0
     for {set step 0} {$step < 40} {incr step} {
@@ -418,7 +444,7 @@ proc suksize::size::first_cut {targets load omega pole_ratio} {
             break
         }
         set c_stage1 [expr {$c_pair + 1.1 * [dict get $point5 cgg_w] * $width5}]
-        set c_output [expr {$c_load + 2 * $drain_c_w * $width5}]
+        set c_output [expr {$c_load + [dict get $s wiring_output] + 2 * $drain_c_w * $width5}]
     }
     if {!$converged} {
         suksize::fail "no second stage reaches [format %.0f [expr {$omega / 2 / acos(-1) / 1e6}]] MHz with a pole ratio of [format %.2f $pole_ratio] at [corner_name $corner]: its gate load grows faster than its gm"
@@ -441,23 +467,25 @@ proc suksize::size::first_cut {targets load omega pole_ratio} {
         dict set sizes $device [list kind pfet w $w_p l $l_load m $second_units]
     }
 
-    # sinks and the CMFB diode share one unit
-    set sink_unit [expr {$i1 / $load_units}]
-    set w_sink [unit_width $n [dict get $s l_sink] [dict get $s gm_id_sink] $sink_unit 0.8 0 "second-stage sink"]
-    foreach device {M6A M6B} {
-        dict set sizes $device [list kind nfet w $w_sink l [dict get $s l_sink] m $second_units]
-    }
-    dict set sizes M13 [list kind nfet w $w_sink l [dict get $s l_sink] m $load_units]
-
-    # output CMFB amplifier, each side at the pair current
-    set w_cmfb [unit_width $n [dict get $s l_cmfb] [dict get $s gm_id_cmfb] [expr {$i1 / 2.0}] 0.4 0.2 "CMFB pair"]
+    # output CMFB amplifier on a few bias units; its mirror feeds M13, which shares one unit
+    # with the sinks, so the sinks carry the second-stage current at balance
+    set cmfb_units [expr {int([dict get $s cmfb_units])}]
+    set i7 [expr {$cmfb_units * $unit / 2.0}]
+    dict set sizes M9 [list kind nfet w $w_bias l [dict get $s l_bias] m $cmfb_units]
+    set w_cmfb [unit_width $n [dict get $s l_cmfb] [dict get $s gm_id_cmfb] [expr {$i7 / 2.0}] 0.4 0.2 "CMFB pair"]
     foreach device {M7 M8} {
         dict set sizes $device [list kind nfet w $w_cmfb l [dict get $s l_cmfb] m 2]
     }
-    set w_diode [unit_width $p [dict get $s l_cmfb] [dict get $s gm_id_diode] [expr {$i1 / 2.0}] 0.9 0 "CMFB diode"]
+    set w_diode [unit_width $p [dict get $s l_cmfb] [dict get $s gm_id_diode] [expr {$i7 / 2.0}] 0.9 0 "CMFB diode"]
     foreach device {M10 M11 M12} {
         dict set sizes $device [list kind pfet w $w_diode l [dict get $s l_cmfb] m 2]
     }
+    set w_sink [unit_width $n [dict get $s l_sink] [dict get $s gm_id_sink] $i7 0.8 0 "second-stage sink"]
+    set sink_units [expr {max(1, int(round($i5 / $i7)))}]
+    foreach device {M6A M6B} {
+        dict set sizes $device [list kind nfet w $w_sink l [dict get $s l_sink] m $sink_units]
+    }
+    dict set sizes M13 [list kind nfet w $w_sink l [dict get $s l_sink] m 1]
 
     # passives
     set r1 [expr {[dict get $s first_gain] / $gm1}]
@@ -473,6 +501,7 @@ proc suksize::size::first_cut {targets load omega pole_ratio} {
     }
 
     set sizes [split_units $sizes $w_max]
+    dict set sizes MD1 m [suksize::layout::quad_dummies $sizes]
     set currents [currents_of $sizes $ibias]
     set predicted [dict create gm1 $gm1 gm5 [expr {$gm_id5 * $i5}] c_comp [mim_value [dict get $sizes CCA]] \
         c_stage1 $c_stage1 ugb_hz [expr {$gm1 / [mim_value [dict get $sizes CCA]] / 2 / acos(-1)}]]
@@ -481,35 +510,83 @@ proc suksize::size::first_cut {targets load omega pole_ratio} {
 
 # SIMULATION OF A CANDIDATE
 
-proc suksize::size::simulate {sizes load ibias corner dir} {
-    set netlist [file join $dir ota.spice]
-    suksize::write_file $netlist [suksize::ota::netlist $sizes]
+# The candidate with the layout's expected wiring capacitance added on its high-impedance
+# stage-1 nodes and on its outputs.
+proc suksize::size::candidate_netlist {sizes allowance} {
+    lassign $allowance stage1 output
+    set text [suksize::ota::netlist $sizes]
+    set extra [format "CWA o1a VSS %g\nCWB o1b VSS %g\nCWP OUTP VSS %g\nCWN OUTN VSS %g\n.ends" \
+        $stage1 $stage1 $output $output]
+    return [regsub {\.ends[^\n]*\n?$} $text $extra]
+}
+
+proc suksize::size::simulate {netlist setup corners dir} {
     set runs {}
-    foreach bench {ota_ac ota_noise ota_op} {
-        set body [suksize::benches::deck $bench $load $ibias]
-        set run_dir [file join $dir $bench]
-        suksize::spice::prepare $run_dir [suksize::benches::standalone $body $corner $netlist]
-        lappend runs [list $bench $run_dir]
-    }
-    set logs [suksize::spice::run_all $runs 0 0]
-    set figures [dict create]
-    dict for {bench log} $logs {
-        set figures [dict merge $figures [suksize::figures $log]]
-    }
-    foreach name {gain_db ugb_mhz pm_deg vn_nv i_supply_ua} {
-        if {![dict exists $figures $name]} {
-            suksize::fail "bench run at [corner_name $corner] printed no $name (see $dir)"
+    foreach corner $corners {
+        set tag [join $corner _]
+        foreach bench {ota_ac ota_noise ota_op} {
+            set run_dir [file join $dir $tag $bench]
+            suksize::spice::prepare $run_dir [suksize::benches::standalone [suksize::benches::deck $bench $setup] $corner $netlist]
+            lappend runs [list $tag/$bench $run_dir]
         }
     }
-    return $figures
+    set logs [suksize::spice::run_all $runs 0 0]
+    set results [dict create]
+    foreach corner $corners {
+        set tag [join $corner _]
+        set figures [dict create]
+        foreach bench {ota_ac ota_noise ota_op} {
+            set figures [dict merge $figures [suksize::figures [dict get $logs $tag/$bench]]]
+        }
+        foreach name {gain_db ugb_mhz pm_deg vn_nv i_supply_ua} {
+            if {![dict exists $figures $name]} {
+                suksize::fail "bench run at [corner_name $corner] printed no $name (see [file join $dir $tag])"
+            }
+        }
+        dict set results $corner $figures
+    }
+    return $results
+}
+
+# Worst of each figure over the corners: {value corner}
+proc suksize::size::worst {results} {
+    set worst [dict create]
+    dict for {corner figures} $results {
+        foreach {name sense} {gain_db min ugb_mhz min pm_deg min vn_nv max i_supply_ua max} {
+            set value [dict get $figures $name]
+            if {![dict exists $worst $name]
+                    || ($sense eq "min" && $value < [lindex [dict get $worst $name] 0])
+                    || ($sense eq "max" && $value > [lindex [dict get $worst $name] 0])} {
+                dict set worst $name [list $value $corner]
+            }
+        }
+    }
+    return $worst
+}
+
+proc suksize::size::verify_corners {targets} {
+    set corners {}
+    foreach process [dict get $targets verify_processes] {
+        foreach temp [dict get $targets verify_temps] {
+            foreach vdd [dict get $targets verify_vdds] {
+                lassign $process name res cap
+                lappend corners [list $name $temp $vdd $res $cap]
+            }
+        }
+    }
+    return $corners
 }
 
 proc suksize::size::size_ota {design work} {
     set targets [targets $design]
-    set load [suksize::benches::ota_load $design]
+    set setup [suksize::benches::setup $design]
+    set load [dict get $setup load]
     set s [dict get $targets settings]
     set corner [dict get $targets sizing_corner]
+    set corners [verify_corners $targets]
+    set allowance [list [dict get $s wiring_stage1] [dict get $s wiring_output]]
     set ugb_min [dict get $targets ugb_min]
+    set pm_min [dict get $targets pm_min]
     set margin [dict get $s ugb_margin]
     set pole_ratio [dict get $s pole_ratio]
     set zero_factor [dict get $s zero_factor]
@@ -519,14 +596,19 @@ proc suksize::size::size_ota {design work} {
         set omega [expr {2 * acos(-1) * $ugb_min * $margin}]
         dict set targets settings zero_factor $zero_factor
         set cut [first_cut $targets $load $omega $pole_ratio]
-        set figures [simulate [dict get $cut sizes] $load [dict get $targets ibias] $corner [file join $work attempt$attempt]]
-        set ugb [expr {[dict get $figures ugb_mhz] * 1e6}]
-        set pm [dict get $figures pm_deg]
-        lappend history [list $attempt $margin $pole_ratio $zero_factor $ugb $pm [dict get $figures gain_db]]
-        puts stderr [format "size: attempt %d  UGB %.1f MHz  PM %.1f deg  gain %.1f dB" \
-            $attempt [expr {$ugb / 1e6}] $pm [dict get $figures gain_db]]
+        set dir [file join $work attempt$attempt]
+        set netlist [file join $dir ota.spice]
+        suksize::write_file $netlist [candidate_netlist [dict get $cut sizes] $allowance]
+        set results [simulate $netlist $setup $corners $dir]
+        set worst [worst $results]
+        lassign [dict get $worst ugb_mhz] ugb ugb_corner
+        lassign [dict get $worst pm_deg] pm pm_corner
+        set ugb [expr {$ugb * 1e6}]
+        lappend history [list $attempt $margin $pole_ratio $zero_factor $ugb $pm [lindex [dict get $worst gain_db] 0]]
+        puts stderr [format "size: attempt %d  least UGB %.1f MHz (%s)  least PM %.1f deg (%s)" \
+            $attempt [expr {$ugb / 1e6}] [corner_name $ugb_corner] $pm [corner_name $pm_corner]]
         set short_ugb [expr {$ugb < 1.05 * $ugb_min}]
-        set short_pm [expr {$pm < [dict get $targets pm_min] + 3}]
+        set short_pm [expr {$pm < $pm_min + 3}]
         if {!$short_ugb && !$short_pm} {
             break
         }
@@ -534,24 +616,27 @@ proc suksize::size::size_ota {design work} {
             set margin [expr {$margin * 1.08 * $ugb_min / $ugb}]
         }
         # more lead from the zero first, then a faster second stage
-        if {$short_pm && $zero_factor < 3} {
+        if {$short_pm && $zero_factor < [dict get $s zero_factor_max]} {
             set zero_factor [expr {$zero_factor + 0.5}]
         } elseif {$short_pm} {
             set pole_ratio [expr {$pole_ratio * 1.2}]
         }
     }
     if {$short_ugb || $short_pm} {
-        suksize::fail [format "op-amp misses UGB %.0f MHz or PM %.0f deg at %s after %d attempts (last %.1f MHz, %.1f deg)" \
-            [expr {$ugb_min / 1e6}] [dict get $targets pm_min] [corner_name $corner] [llength $history] [expr {$ugb / 1e6}] $pm]
+        suksize::fail [format "op-amp misses UGB %.0f MHz or PM %.0f deg after %d attempts (least %.1f MHz at %s, %.1f deg at %s)" \
+            [expr {$ugb_min / 1e6}] $pm_min [llength $history] [expr {$ugb / 1e6}] [corner_name $ugb_corner] $pm [corner_name $pm_corner]]
     }
-    if {[dict get $figures gain_db] < [dict get $targets gain_min]} {
-        suksize::fail [format "op-amp gain of %.1f dB at %s is below %.0f dB" [dict get $figures gain_db] [corner_name $corner] [dict get $targets gain_min]]
+    lassign [dict get $worst gain_db] gain where
+    if {$gain < [dict get $targets gain_min]} {
+        suksize::fail [format "op-amp gain of %.1f dB at %s is below %.0f dB" $gain [corner_name $where] [dict get $targets gain_min]]
     }
-    if {[dict get $figures vn_nv] * 1e-9 > [dict get $targets noise_max]} {
-        suksize::fail [format "op-amp noise of %.1f nV/rtHz at 1 MHz is above %.0f nV/rtHz" [dict get $figures vn_nv] [expr {[dict get $targets noise_max] * 1e9}]]
+    lassign [dict get $worst vn_nv] noise where
+    if {$noise * 1e-9 > [dict get $targets noise_max]} {
+        suksize::fail [format "op-amp noise of %.1f nV/rtHz at 1 MHz at %s is above %.0f nV/rtHz" $noise [corner_name $where] [expr {[dict get $targets noise_max] * 1e9}]]
     }
-    if {[dict get $figures i_supply_ua] * 1e-6 > [dict get $targets current_max]} {
-        suksize::fail [format "op-amp draws %.0f uA, above %.0f uA" [dict get $figures i_supply_ua] [expr {[dict get $targets current_max] * 1e6}]]
+    lassign [dict get $worst i_supply_ua] current where
+    if {$current * 1e-6 > [dict get $targets current_max]} {
+        suksize::fail [format "op-amp draws %.0f uA at %s, above %.0f uA" $current [corner_name $where] [expr {[dict get $targets current_max] * 1e6}]]
     }
 
     # saturation at every corner from the tables
@@ -569,7 +654,8 @@ proc suksize::size::size_ota {design work} {
         dict set saturation $check $margins
     }
     return [dict create sizes $sizes currents [dict get $cut currents] predicted [dict get $cut predicted] \
-        figures $figures history $history saturation $saturation load $load corner $corner]
+        results $results worst $worst history $history saturation $saturation load $load corner $corner \
+        allowance $allowance]
 }
 
 # REPORT
@@ -583,19 +669,21 @@ proc suksize::size::sizes_text {sizes} {
 }
 
 proc suksize::size::report {result} {
-    set figures [dict get $result figures]
     set load [dict get $result load]
+    lassign [dict get $result allowance] stage1 output
     set lines [list "# Op-amp sizing" "" \
-        "Generated by bin/suksize size. Sizing corner: [corner_name [dict get $result corner]]." "" \
-        "| Figure | Value |" "|---|---|"]
-    lappend lines [format "| Load capacitance | %.3f pF |" [expr {[dict get $load c_load] * 1e12}]]
-    lappend lines [format "| Load resistance | %.1f kohm |" [expr {[dict get $load r_load] / 1e3}]]
-    lappend lines [format "| DC gain | %.1f dB |" [dict get $figures gain_db]]
-    lappend lines [format "| Unity-gain bandwidth | %.1f MHz |" [dict get $figures ugb_mhz]]
-    lappend lines [format "| Phase margin | %.1f deg |" [dict get $figures pm_deg]]
-    lappend lines [format "| Input noise at 1 MHz | %.1f nV/rtHz |" [dict get $figures vn_nv]]
-    lappend lines [format "| Supply current | %.1f uA |" [dict get $figures i_supply_ua]]
-    lappend lines "" "| Attempt | UGB margin | Pole ratio | Zero factor | UGB (MHz) | PM (deg) | Gain (dB) |" "|---|---|---|---|---|---|---|"
+        "Generated by bin/suksize size from the schematic netlist with wiring allowances of\
+[format %.0f [expr {$stage1 * 1e15}]] fF on each stage-1 node and [format %.0f [expr {$output * 1e15}]] fF on each output." "" \
+        [format "Largest load: %.3f pF and %.1f kohm per side." [expr {[dict get $load c_load] * 1e12}] [expr {[dict get $load r_load] / 1e3}]] "" \
+        "| Corner | Trim code | Gain (dB) | UGB (MHz) | PM (deg) | Noise (nV/rtHz) | Current (uA) |" \
+        "|---|---|---|---|---|---|---|"]
+    dict for {corner figures} [dict get $result results] {
+        set code [expr {[dict exists $figures trim_code] ? int([dict get $figures trim_code]) : "-"}]
+        lappend lines [format "| %s | %s | %.1f | %.1f | %.1f | %.1f | %.0f |" [corner_name $corner] $code \
+            [dict get $figures gain_db] [dict get $figures ugb_mhz] [dict get $figures pm_deg] \
+            [dict get $figures vn_nv] [dict get $figures i_supply_ua]]
+    }
+    lappend lines "" "| Attempt | UGB margin | Pole ratio | Zero factor | Least UGB (MHz) | Least PM (deg) | Least gain (dB) |" "|---|---|---|---|---|---|---|"
     foreach entry [dict get $result history] {
         lassign $entry attempt margin ratio zero ugb pm gain
         lappend lines [format "| %d | %.3f | %.2f | %.1f | %.1f | %.1f | %.1f |" $attempt $margin $ratio $zero [expr {$ugb / 1e6}] $pm $gain]

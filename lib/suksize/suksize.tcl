@@ -100,7 +100,7 @@ proc suksize::figures {text} {
     return $result
 }
 
-foreach part {design spice ota tables size schematic benches layout} {
+foreach part {design spice ota tables trim size schematic benches layout} {
     source [file join $suksize::libdir $part.tcl]
 }
 unset part

@@ -1,0 +1,111 @@
+namespace eval suksize::trim {
+    # res_xhigh_po temperature coefficients of the kit's body model, about 25 C at 2000 ohm/sq.
+    # ngspice drops them, because the body is a voltage-dependent expression, so we apply them.
+    variable tc1 -2.47e-3
+    variable tc2 2.7e-6
+    variable tnom 25.0
+    variable nominal_temp 27.0
+    variable sample_side 10.0
+}
+
+# BANK
+
+# Drawn capacitance of the first integrator for every code: the smallest code serves the
+# highest R*C product and the largest code the lowest.
+proc suksize::trim::bank {design} {
+    set fs [suksize::design::value $design {loop fs}]
+    set r_in [suksize::design::value $design {network r_in}]
+    set c1 1.0
+    if {[dict exists $design coefficients c1]} {
+        set c1 [suksize::design::value $design {coefficients c1}]
+    }
+    set rc_low [suksize::design::value $design {network rc_low}]
+    set rc_high [suksize::design::value $design {network rc_high}]
+    set bits [suksize::design::value $design {network trim_bits}]
+    if {$rc_low <= 0 || $rc_high <= $rc_low} {
+        suksize::fail "trim range needs 0 < rc_low < rc_high, not $rc_low and $rc_high"
+    }
+    if {$bits != int($bits) || $bits < 1 || $bits > 8} {
+        suksize::fail "trim_bits must be a whole number from 1 to 8, not $bits"
+    }
+    set bits [expr {int($bits)}]
+    set c_nominal [expr {1.0 / ($fs * $c1 * $r_in)}]
+    set c_min [expr {$c_nominal / $rc_high}]
+    set c_max [expr {$c_nominal / $rc_low}]
+    set top [expr {(1 << $bits) - 1}]
+    return [dict create c_nominal $c_nominal c_min $c_min c_unit [expr {($c_max - $c_min) / $top}] \
+        top $top r_in $r_in]
+}
+
+proc suksize::trim::drawn {bank code} {
+    return [expr {[dict get $bank c_min] + $code * [dict get $bank c_unit]}]
+}
+
+# Code for a measured R*C product relative to nominal
+proc suksize::trim::code {bank ratio} {
+    set ratio [suksize::number $ratio "R*C ratio"]
+    if {$ratio <= 0} {
+        suksize::fail "R*C ratio must be positive, not $ratio"
+    }
+    set needed [expr {[dict get $bank c_nominal] / $ratio}]
+    set code [expr {int(floor(($needed - [dict get $bank c_min]) / [dict get $bank c_unit] + 0.5))}]
+    return [expr {min(max($code, 0), [dict get $bank top])}]
+}
+
+# Resistance of res_xhigh_po at a temperature, relative to the nominal temperature
+proc suksize::trim::resistor_drift {temp} {
+    variable tc1
+    variable tc2
+    variable tnom
+    variable nominal_temp
+    set at [expr {$temp - $tnom}]
+    set nominal [expr {$nominal_temp - $tnom}]
+    return [expr {(1 + $tc1 * $at + $tc2 * $at * $at) / (1 + $tc1 * $nominal + $tc2 * $nominal * $nominal)}]
+}
+
+# BENCH PART
+
+# Sample devices of the integrator and the control lines that pick the code from them, the way
+# the tool's rule picks it, and set the load to that code's capacitance. r_load is the nominal
+# resistive load; both loads follow the corner's resistor and MiM spread.
+proc suksize::trim::bench_devices {bank} {
+    variable sample_side
+    set resistor [suksize::size::xres_size [dict get $bank r_in]]
+    set model [suksize::ota::kit_name xres [dict get $resistor w]]
+    return [format {* trim sample: an input resistor and a MiM unit of the first integrator
+XRSAMPLE rsample 0 0 %s L=%s
+IRSAMPLE 0 rsample 1u
+XCSAMPLE 0 0 sky130_fd_pr__cap_mim_m3_1 W=%g L=%g
+BTEMP ctemp 0 V=temper
+} $model [dict get $resistor l] $sample_side $sample_side]
+}
+
+proc suksize::trim::bench_control {bank r_load loads} {
+    variable tc1
+    variable tc2
+    variable tnom
+    variable nominal_temp
+    variable sample_side
+    set resistor [suksize::size::xres_size [dict get $bank r_in]]
+    set r_nominal [suksize::size::xres_value [dict get $resistor w] [dict get $resistor l]]
+    set c_nominal [suksize::size::mim_value [list w $sample_side l $sample_side]]
+    set nominal [expr {$nominal_temp - $tnom}]
+    set lines [list \
+        "op" \
+        [format "let r_ratio = v(rsample)/1e-6/%.6g" $r_nominal] \
+        [format "let dt = v(ctemp)-%g" $tnom] \
+        [format "let drift = (1+(%g)*dt+(%g)*dt*dt)/(%.9g)" $tc1 $tc2 [expr {1 + $tc1 * $nominal + $tc2 * $nominal * $nominal}]] \
+        [format "let c_ratio = @c.xcsample.c1\[capacitance\]/%.6g" $c_nominal] \
+        "let rc_ratio = r_ratio*drift*c_ratio" \
+        [format "let trim_code = floor((%.6g/rc_ratio-%.6g)/%.6g+0.5)" \
+            [dict get $bank c_nominal] [dict get $bank c_min] [dict get $bank c_unit]] \
+        "if trim_code lt 0" "let trim_code = 0" "end" \
+        "if trim_code gt [dict get $bank top]" "let trim_code = [dict get $bank top]" "end" \
+        [format "let c_load = (%.6g+trim_code*%.6g)*c_ratio" [dict get $bank c_min] [dict get $bank c_unit]] \
+        [format "let r_load = %.6g*r_ratio*drift" $r_load]]
+    foreach {kind device} $loads {
+        lappend lines "alter $device = \$&$kind"
+    }
+    lappend lines {echo "trim_code = $&trim_code"} {echo "rc_ratio = $&rc_ratio"}
+    return [join $lines \n]
+}

@@ -1,0 +1,124 @@
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require suksize
+cd $root
+
+set design [suksize::design::read designs/ctdsm.tcl]
+set bank [suksize::trim::bank $design]
+
+proc ratio_for {code} {
+    global bank
+    return [expr {[dict get $bank c_nominal] / [suksize::trim::drawn $bank $code]}]
+}
+
+# Ratio at which the rule moves from one code to the next
+proc boundary {code} {
+    global bank
+    set between [expr {[dict get $bank c_min] + ($code + 0.5) * [dict get $bank c_unit]}]
+    return [expr {[dict get $bank c_nominal] / $between}]
+}
+
+# BANK
+
+test bank-hand "the bank spans C_nominal/1.5 to C_nominal/0.59 in 7 steps" -body {
+    set c_nominal [expr {1.0 / (64e6 * 50e3)}]
+    list [expr {abs([dict get $bank c_min] / ($c_nominal / 1.5) - 1) < 1e-12}] \
+        [expr {abs([suksize::trim::drawn $bank 7] / ($c_nominal / 0.59) - 1) < 1e-12}] \
+        [dict get $bank top]
+} -result {1 1 7}
+
+test bank-reversed-range "rc_low above rc_high is refused" -body {
+    set bad $design
+    dict set bad network rc_low 1.6
+    suksize::trim::bank $bad
+} -returnCodes error -match glob -result {*0 < rc_low < rc_high*}
+
+test bank-fraction-bits "a fractional bit count is refused" -body {
+    set bad $design
+    dict set bad network trim_bits 2.5
+    suksize::trim::bank $bad
+} -returnCodes error -match glob -result {*whole number*}
+
+# CODE RULE
+
+test code-nominal "each code's own ratio gives that code" -body {
+    set codes {}
+    for {set code 0} {$code <= 7} {incr code} {
+        lappend codes [suksize::trim::code $bank [ratio_for $code]]
+    }
+    set codes
+} -result {0 1 2 3 4 5 6 7}
+
+test code-just-past-boundary "just past the 3/4 boundary the code moves, just before it does not" -body {
+    set edge [boundary 3]
+    list [suksize::trim::code $bank [expr {$edge * 1.0001}]] [suksize::trim::code $bank [expr {$edge * 0.9999}]]
+} -result {3 4}
+
+test code-clips-low-ratio "a ratio below the trim range takes the largest code" -body {
+    suksize::trim::code $bank 0.3
+} -result 7
+
+test code-clips-high-ratio "a ratio above the trim range takes the smallest code" -body {
+    suksize::trim::code $bank 3.0
+} -result 0
+
+test code-zero-ratio "a ratio of zero is refused" -body {
+    suksize::trim::code $bank 0
+} -returnCodes error -match glob -result {*must be positive*}
+
+test code-garbled "a ratio that is not a number is refused" -body {
+    suksize::trim::code $bank 0.8x
+} -returnCodes error -match glob -result {*not a number*}
+
+# TEMPERATURE DRIFT
+
+test drift-hand "res_xhigh_po drift at 125 C and -40 C against the kit's TC1 and TC2" -body {
+    set nominal [expr {1 - 2.47e-3 * 2 + 2.7e-6 * 4}]
+    list [expr {abs([suksize::trim::resistor_drift 125] - (1 - 0.247 + 0.027) / $nominal) < 1e-9}] \
+        [expr {abs([suksize::trim::resistor_drift -40] - (1 + 2.47e-3 * 65 + 2.7e-6 * 4225) / $nominal) < 1e-9}] \
+        [expr {abs([suksize::trim::resistor_drift 27] - 1) < 1e-12}]
+} -result {1 1 1}
+
+# The benches apply the resistor drift themselves because ngspice drops it. Should a kit or
+# simulator release start to apply it, the drift would count twice, and this test says so.
+test kit-drops-drift "ngspice gives res_xhigh_po the same value at -40 C and 125 C" -body {
+    set values {}
+    foreach temp {-40 125} {
+        set deck [join [list "* res_xhigh_po at $temp C" [suksize::spice::models tt] ".temp $temp" \
+            "XR r 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=10" "IR 0 r 1u" \
+            ".control" "op" "let r_kohm = v(r)*1e3" {echo "r_kohm = $&r_kohm"} ".endc" ".end"] \n]
+        set figures [suksize::spice::figures_of drift$temp [file join build test trim drift$temp] $deck]
+        lappend values [dict get $figures r_kohm]
+    }
+    lassign $values cold hot
+    expr {abs($hot / $cold - 1) < 0.005}
+} -result 1
+
+# BENCH AGAINST A HAND CALCULATION
+
+# At ss, 125 C with low resistors and MiM the kit gives 1700 ohm/sq with heads 12.5 % low, and
+# 1.78 fF/um2 with 0.055 um of growth. The bench's code must be the rule's code for that ratio.
+test bench-code-hand "the bench picks the rule's code at ss, 125 C, low RC" -body {
+    set setup [suksize::benches::setup $design]
+    set dir [file join build test trim]
+    file delete -force $dir
+    set netlist [file join $dir ota.spice]
+    suksize::write_file $netlist [suksize::ota::netlist [suksize::read_file tests/cases/ota_sizes_probe.tcl]]
+    set deck [suksize::benches::standalone [suksize::benches::deck ota_op $setup] {ss 125 1.62 low low} $netlist]
+    set figures [suksize::spice::figures_of trim [file join $dir run] $deck]
+
+    set resistor [suksize::size::xres_size 50e3]
+    set width [dict get $resistor w]
+    set effective [expr {$width - 0.056 - 0.0672 * max(0.69 - $width, 0)}]
+    set head [expr {188.2 / ($effective + 1.41)}]
+    set r_low [expr {1700.0 * ([dict get $resistor l] - 0.0592) / $effective + 2 * 0.875 * $head}]
+    set r_nominal [expr {2000.0 * ([dict get $resistor l] - 0.0592) / $effective + 2 * $head}]
+    set c_ratio [expr {1.78e-15 * 10.055 * 10.055 / (2e-15 * 10.15 * 10.15)}]
+    set ratio [expr {$r_low / $r_nominal * [suksize::trim::resistor_drift 125] * $c_ratio}]
+    list [expr {abs([dict get $figures rc_ratio] / $ratio - 1) < 0.005}] \
+        [expr {int([dict get $figures trim_code])}] [suksize::trim::code $bank $ratio]
+} -result [list 1 7 7]
+
+cleanupTests

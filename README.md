@@ -1,0 +1,45 @@
+# suksize
+
+suksize turns a continuous-time delta-sigma loop description into a sized, drawn and checked circuit on SKY130. It sweeps gm/ID tables in ngspice, sizes the transistors from them, writes xschem schematics and ngspice testbenches, draws the layout in Magic with the PDK's device generators, and hands the result to `signoff`.
+
+The first block is a third-order CIFF modulator at 64 MHz for a low-IF GNSS receiver. Today the flow builds its first cell, the fully differential op-amp of the first integrator, from tables to a signed-off layout. The loop algebra, the rest of the modulator and its bandgap reference are open, and `signoff/pending` lists every part and row that is not built or not met yet.
+
+## Set-up on a fresh machine
+
+```
+make          # tables, op-amp sizing, schematic, benches, layout and sign-off of designs/ctdsm.tcl
+make test     # builds the same views and runs every test
+```
+
+Both need ngspice 45, xschem, Magic 8.3, tcllib and `$PDK_ROOT` with `sky130A`. The reference tests need Python 3 with numpy, scipy and pytest. `.ci/run` installs tcllib, numpy, scipy and pytest where they are missing, runs `make test`, signs off `ctdsm` and prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the `signoff` command, which runs the PDK's DRC and LVS, extracts parasitics and re-simulates the testbenches on the extracted netlists at every corner of `signoff/ctdsm.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is not a sign-off.
+
+The specification's limits are copies of the locked files (`signoff/*.limits.toml`) and are never edited. The project's own cells, benches and rows are in `signoff/ctdsm.parts.toml`, and the op-amp's rows are derived in `doc/ota.md`.
+
+## Flow
+
+| Stage | Command | Writes |
+|---|---|---|
+| Tables | `bin/suksize tables` | `build/tables/<device>_<corner>_<temp>.csv` |
+| Size | `bin/suksize size designs/ctdsm.tcl` | `build/ctdsm/ota/sizes.tcl`, `sizing.md` |
+| Schematic | `bin/suksize schematic designs/ctdsm.tcl` | `build/ctdsm/ota/ota.sch`, `ota.spice` |
+| Benches | `bin/suksize benches designs/ctdsm.tcl` | `build/ctdsm/benches/*.sp` |
+| Layout | `bin/suksize layout designs/ctdsm.tcl` | `build/ctdsm/ota/ota.mag`, `ota.gds` |
+| Sign-off | `signoff run signoff/ctdsm.toml` | `build/signoff/ctdsm/report.json`, `spec/table.md` |
+
+Every stage reads what the one before wrote, so any stage can be rerun alone. `make views` copies the generated schematic to `schematics/ota.sch`, which is committed and compared with a fresh build by `signoff`.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `bin/suksize` | command-line entry |
+| `lib/suksize/` | Tcl package, one file per stage |
+| `designs/` | loop and block descriptions |
+| `signoff/` | sign-off configurations, locked limits, `pending` |
+| `schematics/` | generated schematics, committed |
+| `tests/` | tcltest files, `reference/` (pytest), `cases/`, `fixtures/`, `faults/` |
+| `doc/` | design notes and `design_review.rst` |
