@@ -74,12 +74,13 @@ Second review
    * - 1. An NMOS pair into an NMOS common-source second stage runs out of Vds at ff,
        125 °C, 1.98 V, a corner that no check visited.
      - moderate
-     - Held in part. An operating point of the pair with its drain held at a second-stage
-       Vgs left 78 mV to 196 mV of margin for second-stage densities of 0.5 to 2.5 µA per
-       square, not the 0 to 0.1 V of the case, but the margin shrinks toward the limit as the
-       second stage goes into weak inversion. The op-amp now has a PMOS common-source second
-       stage, which leaves the pair about 0.6 V at that corner.
-     - ``tests/ota_op.test`` at ff, 125 °C, 1.98 V and the sizer's table check at that corner.
+     - Held in part. An operating point of a 100/0.5 µm pair at 15 µA with its drain held at
+       a second-stage Vgs left 78 mV to 196 mV of Vds − Vdsat for second-stage densities of
+       0.5 to 2.5 µA per square, not the 0 to 0.1 V of the case, and the margin shrinks toward
+       the limit as the second stage goes into weak inversion. The op-amp now has a PMOS
+       common-source second stage, which leaves the pair 613 mV at that corner.
+     - ``tests/ota_op.test`` at ff, 125 °C, 1.98 V, the sizer's table check at that corner,
+       and the op-amp rows at 125 °C and 1.98 V.
    * - 2. The start-up row passes when the bandgap settles in its low-current state.
      - serious
      - The ``startup`` bench must fail unless VREF ends between 1.182 V and 1.218 V, and

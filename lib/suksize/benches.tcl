@@ -42,6 +42,9 @@ XDUT vdd 0 inp inn outp outn vcm ibn ota
 * start the operating point at mid-supply; without it a cold fast corner can settle railed
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(fa)={vdd/2} v(fb)={vdd/2}
 
+* 1 Tohm from every node to ground keeps gmin stepping away from the resistor models' overflow
+.option rshunt=1e12
+
 * DC feedback only; the inductors open the loop above a fraction of a hertz
 LFA outp fa 1e12
 LFB outn fb 1e12

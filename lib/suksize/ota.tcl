@@ -86,3 +86,93 @@ proc suksize::ota::netlist {sizes {cell ota}} {
     lappend lines ".ends $cell"
     return [join $lines \n]\n
 }
+
+# SIZES FILE
+
+proc suksize::ota::read_sizes {path} {
+    if {![file exists $path]} {
+        suksize::fail "sizes file $path does not exist"
+    }
+    set lines {}
+    foreach line [split [suksize::read_file $path] \n] {
+        if {![string match #* [string trimleft $line]]} {
+            lappend lines $line
+        }
+    }
+    set body [join $lines \n]
+    if {![string is list $body] || [llength $body] % 2 != 0} {
+        suksize::fail "sizes file $path is not a list of name {kind .. w .. l .. m ..} pairs"
+    }
+    return [check_sizes $body "sizes file $path"]
+}
+
+proc suksize::ota::check_sizes {sizes source} {
+    set checked [dict create]
+    foreach {name kind nets} $suksize::ota::devices {
+        if {![dict exists $sizes $name]} {
+            suksize::fail "$source: no entry for device $name"
+        }
+        set entry [dict get $sizes $name]
+        if {![string is list $entry] || [llength $entry] % 2 != 0} {
+            suksize::fail "$source: entry of $name is not a key value list"
+        }
+        if {![dict exists $entry kind] || [dict get $entry kind] ne $kind} {
+            suksize::fail "$source: $name must be of kind $kind"
+        }
+        set size [dict create kind $kind]
+        foreach key {w l} {
+            if {![dict exists $entry $key]} {
+                suksize::fail "$source: $name has no $key"
+            }
+            set value [suksize::number [dict get $entry $key] "$source: $key of $name"]
+            if {$value <= 0} {
+                suksize::fail "$source: $key of $name must be positive"
+            }
+            dict set size $key $value
+        }
+        set m 1
+        if {[dict exists $entry m]} {
+            set m [dict get $entry m]
+            if {![string is integer -strict $m] || $m < 1} {
+                suksize::fail "$source: m of $name must be a whole number of at least 1"
+            }
+        }
+        dict set size m $m
+        switch -- $kind {
+            nfet - pfet {
+                if {[dict get $size w] < 0.42 || [dict get $size l] < 0.15} {
+                    suksize::fail "$source: $name is below the kit's 0.42 um width or 0.15 um length"
+                }
+            }
+            xres {
+                if {[catch {kit_name xres [dict get $size w]} message]} {
+                    suksize::fail "$source: $name: $message"
+                }
+                if {[dict get $size l] < 0.5} {
+                    suksize::fail "$source: resistor $name is shorter than the kit's 0.5 um"
+                }
+                if {$m != 1} {
+                    suksize::fail "$source: resistor $name must have m 1"
+                }
+            }
+            mim {
+                foreach key {w l} {
+                    set value [dict get $size $key]
+                    if {$value < 2.0 || $value > 30.0} {
+                        suksize::fail "$source: $key of $name is outside the kit's 2 to 30 um"
+                    }
+                }
+                if {$m != 1} {
+                    suksize::fail "$source: capacitor $name must have m 1"
+                }
+            }
+        }
+        dict set checked $name $size
+    }
+    foreach name [dict keys $sizes] {
+        if {![dict exists $checked $name]} {
+            suksize::fail "$source: device $name is not in the op-amp"
+        }
+    }
+    return $checked
+}

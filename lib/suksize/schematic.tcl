@@ -48,7 +48,7 @@ proc suksize::schematic::main {args} {
             suksize::fail "no sizes in [relative $sizes_file]; run 'bin/suksize size $design_arg' or give -sizes FILE"
         }
     }
-    set sizes [read_sizes $sizes_file]
+    set sizes [suksize::ota::read_sizes $sizes_file]
 
     set schematic [file join $dir $cell.sch]
     suksize::write_file $schematic [drawing $sizes]
@@ -85,69 +85,7 @@ proc suksize::schematic::relative {path} {
 
 # SIZES
 
-# The sizes file is a Tcl dict literal; lines that start with # are comments.
-proc suksize::schematic::read_sizes {path} {
-    set text [suksize::read_file $path]
-    set body {}
-    foreach line [split $text \n] {
-        if {![string match #* [string trimleft $line]]} {
-            lappend body $line
-        }
-    }
-    set body [join $body \n]
-    if {![string is list $body] || [llength $body] % 2 != 0} {
-        suksize::fail "sizes file $path is not a list of name {kind .. w .. l .. m ..} pairs"
-    }
-    return [check_sizes $body "sizes file $path"]
-}
 
-# Return the sizes with numbers in canonical form, or fail naming the first bad device.
-proc suksize::schematic::check_sizes {sizes source} {
-    set checked [dict create]
-    foreach {name kind nets} $suksize::ota::devices {
-        if {![dict exists $sizes $name]} {
-            suksize::fail "$source: no entry for device $name"
-        }
-        set entry [dict get $sizes $name]
-        if {![string is list $entry] || [llength $entry] % 2 != 0} {
-            suksize::fail "$source: entry of $name is not a key value list"
-        }
-        if {![dict exists $entry kind] || [dict get $entry kind] ne $kind} {
-            suksize::fail "$source: $name must be of kind $kind"
-        }
-        set keys {w l}
-        if {$kind ne "xres"} {
-            lappend keys m
-        }
-        set size [dict create kind $kind]
-        foreach key $keys {
-            if {![dict exists $entry $key]} {
-                suksize::fail "$source: $name has no $key"
-            }
-            set value [suksize::number [dict get $entry $key] "$source: $name $key"]
-            if {$value <= 0} {
-                suksize::fail "$source: $name $key must be positive, not $value"
-            }
-            if {$key eq "m"} {
-                if {$value != round($value)} {
-                    suksize::fail "$source: $name m must be a whole number, not $value"
-                }
-                set value [expr {int(round($value))}]
-            }
-            dict set size $key $value
-        }
-        if {[catch {suksize::ota::kit_name $kind [dict get $size w]} message]} {
-            suksize::fail "$source: $name: $message"
-        }
-        dict set checked $name $size
-    }
-    foreach name [dict keys $sizes] {
-        if {![dict exists $checked $name]} {
-            suksize::fail "$source: device $name is not in the op-amp"
-        }
-    }
-    return $checked
-}
 
 # DRAWING
 

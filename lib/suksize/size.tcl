@@ -8,7 +8,7 @@ namespace eval suksize::size {
         l_cmfb 0.5   gm_id_cmfb 18  gm_id_diode 10
         pole_ratio 1.0  cc_ratio 1.0  ugb_margin 1.3
         first_gain 250  sense_ratio 6  zero_factor 2  zero_factor_max 2.5
-        wiring_stage1 120e-15  wiring_output 100e-15
+        wiring_stage1 50e-15  wiring_output 80e-15
         w_unit_max 5  w_total_max 2000  bias_units 2  cmfb_units 2
         iterations 8
     }

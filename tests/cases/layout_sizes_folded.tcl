@@ -1,0 +1,27 @@
+# Sizes that fold the cross-quad onto four rows and the second stage onto two, with odd counts elsewhere
+MB   {kind nfet w 3 l 1 m 5}
+M0   {kind nfet w 3 l 1 m 31}
+M1A  {kind nfet w 4 l 0.35 m 96}
+M1B  {kind nfet w 4 l 0.35 m 96}
+MD1  {kind nfet w 4 l 0.35 m 8}
+M3A  {kind pfet w 3 l 0.35 m 6}
+M3B  {kind pfet w 3 l 0.35 m 6}
+R1A  {kind xres w 0.69 l 200}
+R1B  {kind xres w 0.69 l 200}
+M5A  {kind pfet w 4 l 0.35 m 48}
+M5B  {kind pfet w 4 l 0.35 m 48}
+M6A  {kind nfet w 2 l 0.5 m 30}
+M6B  {kind nfet w 2 l 0.5 m 30}
+RZA  {kind xres w 2.85 l 1.0}
+RZB  {kind xres w 2.85 l 1.0}
+CCA  {kind mim w 25 l 25 m 1}
+CCB  {kind mim w 25 l 25 m 1}
+RCA  {kind xres w 0.35 l 50}
+RCB  {kind xres w 0.35 l 50}
+M9   {kind nfet w 3 l 1 m 7}
+M7   {kind nfet w 4 l 0.5 m 3}
+M8   {kind nfet w 4 l 0.5 m 3}
+M10  {kind pfet w 2 l 0.5 m 1}
+M11  {kind pfet w 2 l 0.5 m 1}
+M12  {kind pfet w 2 l 0.5 m 1}
+M13  {kind nfet w 4 l 0.5 m 2}

@@ -1,0 +1,27 @@
+# Probe sizes with every m doubled, longer resistors and 20 um capacitors
+MB   {kind nfet w 4 l 1 m 4}
+M0   {kind nfet w 4 l 1 m 12}
+M1A  {kind nfet w 5 l 0.5 m 8}
+M1B  {kind nfet w 5 l 0.5 m 8}
+MD1  {kind nfet w 5 l 0.5 m 8}
+M3A  {kind pfet w 2 l 0.35 m 8}
+M3B  {kind pfet w 2 l 0.35 m 8}
+R1A  {kind xres w 0.69 l 140}
+R1B  {kind xres w 0.69 l 140}
+M5A  {kind pfet w 4 l 0.35 m 32}
+M5B  {kind pfet w 4 l 0.35 m 32}
+M6A  {kind nfet w 4 l 0.5 m 16}
+M6B  {kind nfet w 4 l 0.5 m 16}
+RZA  {kind xres w 2.85 l 4}
+RZB  {kind xres w 2.85 l 4}
+CCA  {kind mim w 20 l 20 m 1}
+CCB  {kind mim w 20 l 20 m 1}
+RCA  {kind xres w 0.35 l 70}
+RCB  {kind xres w 0.35 l 70}
+M9   {kind nfet w 4 l 1 m 8}
+M7   {kind nfet w 4 l 0.5 m 4}
+M8   {kind nfet w 4 l 0.5 m 4}
+M10  {kind pfet w 2 l 0.5 m 2}
+M11  {kind pfet w 2 l 0.5 m 2}
+M12  {kind pfet w 2 l 0.5 m 2}
+M13  {kind nfet w 4 l 0.5 m 4}
