@@ -167,16 +167,18 @@ test size-impossible-ugb "a unity-gain bandwidth of 5 GHz is refused and nothing
     file delete -force build/impossible
 } -result {1 1 0}
 
-test size-impossible-gm-id "a pair gm/ID above the weak-inversion peak is refused" -constraints tables -body {
-    set design [scratch gmid.tcl [design_text {"pair_gm_id_min 18" "pair_gm_id_min 18\n    gm_id_pair 40" "design ctdsm" "design gmid"}]]
+test size-impossible-gm-id "a pair gm/ID just above the weak-inversion peak is refused" -constraints tables -body {
+    set peak [dict get [suksize::tables::max_gm_id [suksize::tables::load nfet_01v8 tt 27] 0.35 0.4 0.2] gm_id]
+    set asked [format %.2f [expr {$peak + 0.05}]]
+    set design [scratch gmid.tcl [design_text [list "pair_gm_id_min 18" "pair_gm_id_min 18\n    gm_id_pair $asked" "design ctdsm" "design gmid"]]]
     set failed [catch {exec [info nameofexecutable] bin/suksize size $design 2>@1} output]
     list $failed [string match "*above the weak-inversion peak*" $output]
 } -cleanup {
     file delete -force build/gmid
 } -result {1 1}
 
-test size-low-gm-id "a pair gm/ID below the required 18 S/A is refused" -constraints tables -body {
-    set design [scratch lowgmid.tcl [design_text {"pair_gm_id_min 18" "pair_gm_id_min 18\n    gm_id_pair 15" "design ctdsm" "design lowgmid"}]]
+test size-low-gm-id "a pair gm/ID just below the required 18 S/A is refused" -constraints tables -body {
+    set design [scratch lowgmid.tcl [design_text {"pair_gm_id_min 18" "pair_gm_id_min 18\n    gm_id_pair 17.95" "design ctdsm" "design lowgmid"}]]
     set failed [catch {exec [info nameofexecutable] bin/suksize size $design 2>@1} output]
     list $failed [string match "*below the required 18*" $output]
 } -cleanup {
@@ -189,6 +191,14 @@ test size-saturation-named "a margin nobody can meet is refused with the device 
     list $failed [regexp {M[0-9A-Z]+ leaves saturation at} $output] [file exists build/margin/ota/sizes.tcl]
 } -cleanup {
     file delete -force build/margin
+} -result {1 1 0}
+
+test size-current-named "a supply current limit below what the op-amp draws is refused" -constraints tables -body {
+    set design [scratch current.tcl [design_text {"current_max 0.4e-3" "current_max 0.1e-3" "design ctdsm" "design current"}]]
+    set failed [catch {exec [info nameofexecutable] bin/suksize size $design 2>@1} output]
+    list $failed [regexp {op-amp draws [0-9]+ uA at .*, above 100 uA} $output] [file exists build/current/ota/sizes.tcl]
+} -cleanup {
+    file delete -force build/current
 } -result {1 1 0}
 
 cleanupTests

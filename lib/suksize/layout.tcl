@@ -79,58 +79,13 @@ namespace eval suksize::layout {
 
 proc suksize::layout::main {args} {
     variable cell
-    set usage "usage: suksize layout DESIGN ?-sizes FILE?"
-    if {[llength $args] != 1 && [llength $args] != 3} {
-        suksize::fail $usage
-    }
-    set args [lassign $args design_arg]
-    set sizes_file ""
-    if {[llength $args] == 2} {
-        if {[lindex $args 0] ne "-sizes"} {
-            suksize::fail $usage
-        }
-        set sizes_file [lindex $args 1]
-    }
-
-    set design [suksize::design::read [design_file $design_arg]]
-    set dir [suksize::build_dir [dict get $design design] ota]
-    if {$sizes_file eq ""} {
-        set sizes_file [file join $dir sizes.tcl]
-        if {![file exists $sizes_file]} {
-            suksize::fail "no sizes in [relative $sizes_file]; run 'bin/suksize size $design_arg' or give -sizes FILE"
-        }
-    }
-    set sizes [suksize::ota::read_sizes $sizes_file]
+    lassign [suksize::ota::sizes_from_command layout $args] design dir sizes
 
     set script [file join $dir ${cell}_layout.tcl]
     suksize::write_file $script [magic_script $sizes]
     run_magic $dir [file tail $script]
-    puts "wrote [relative [file join $dir $cell.gds]] and [relative [file join $dir $cell.mag]]"
+    puts "wrote [suksize::relative [file join $dir $cell.gds]] and [suksize::relative [file join $dir $cell.mag]]"
 }
-
-proc suksize::layout::design_file {name} {
-    if {[file isfile $name]} {
-        return $name
-    }
-    set candidate [file join $suksize::root designs $name.tcl]
-    if {[file isfile $candidate]} {
-        return $candidate
-    }
-    suksize::fail "design $name: neither a file nor designs/$name.tcl"
-}
-
-proc suksize::layout::relative {path} {
-    set path [file normalize $path]
-    set root [file normalize $suksize::root]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
-    return $path
-}
-
-# SIZES
-
-
 
 # FLOORPLAN
 
@@ -769,13 +724,13 @@ proc suksize::layout::run_magic {dir script} {
     if {$failed} {
         set code [lindex [dict get $options -errorcode] end]
         if {$code == 124} {
-            suksize::fail "Magic took more than $magic_timeout s on [relative [file join $dir $script]]; see [relative $log]"
+            suksize::fail "Magic took more than $magic_timeout s on [suksize::relative [file join $dir $script]]; see [suksize::relative $log]"
         }
-        suksize::fail "Magic failed (exit $code) on [relative [file join $dir $script]]; see [relative $log]"
+        suksize::fail "Magic failed (exit $code) on [suksize::relative [file join $dir $script]]; see [suksize::relative $log]"
     }
     foreach output [list $cell.gds $cell.mag] {
         if {![file exists [file join $dir $output]]} {
-            suksize::fail "Magic wrote no [relative [file join $dir $output]]; see [relative $log]"
+            suksize::fail "Magic wrote no [suksize::relative [file join $dir $output]]; see [suksize::relative $log]"
         }
     }
 }

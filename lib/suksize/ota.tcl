@@ -89,6 +89,31 @@ proc suksize::ota::netlist {sizes {cell ota}} {
 
 # SIZES FILE
 
+# Arguments DESIGN ?-sizes FILE? of a stage that draws the op-amp: {design dir sizes}
+proc suksize::ota::sizes_from_command {stage arguments} {
+    set usage "usage: suksize $stage DESIGN ?-sizes FILE?"
+    if {[llength $arguments] != 1 && [llength $arguments] != 3} {
+        suksize::fail $usage
+    }
+    set rest [lassign $arguments design_arg]
+    set sizes_file ""
+    if {[llength $rest] == 2} {
+        if {[lindex $rest 0] ne "-sizes"} {
+            suksize::fail $usage
+        }
+        set sizes_file [lindex $rest 1]
+    }
+    set design [suksize::design::read [suksize::design_file $design_arg]]
+    set dir [suksize::build_dir [dict get $design design] ota]
+    if {$sizes_file eq ""} {
+        set sizes_file [file join $dir sizes.tcl]
+        if {![file exists $sizes_file]} {
+            suksize::fail "no sizes in [suksize::relative $sizes_file]; run 'bin/suksize size $design_arg' or give -sizes FILE"
+        }
+    }
+    return [list $design $dir [read_sizes $sizes_file]]
+}
+
 proc suksize::ota::read_sizes {path} {
     if {![file exists $path]} {
         suksize::fail "sizes file $path does not exist"

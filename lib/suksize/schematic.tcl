@@ -27,65 +27,19 @@ namespace eval suksize::schematic {
 
 proc suksize::schematic::main {args} {
     variable cell
-    set usage "usage: suksize schematic DESIGN ?-sizes FILE?"
-    if {[llength $args] != 1 && [llength $args] != 3} {
-        suksize::fail $usage
-    }
-    set sizes_file ""
-    set args [lassign $args design_arg]
-    if {[llength $args] == 2} {
-        if {[lindex $args 0] ne "-sizes"} {
-            suksize::fail $usage
-        }
-        set sizes_file [lindex $args 1]
-    }
-
-    set design [suksize::design::read [design_file $design_arg]]
-    set dir [suksize::build_dir [dict get $design design] ota]
-    if {$sizes_file eq ""} {
-        set sizes_file [file join $dir sizes.tcl]
-        if {![file exists $sizes_file]} {
-            suksize::fail "no sizes in [relative $sizes_file]; run 'bin/suksize size $design_arg' or give -sizes FILE"
-        }
-    }
-    set sizes [suksize::ota::read_sizes $sizes_file]
+    lassign [suksize::ota::sizes_from_command schematic $args] design dir sizes
 
     set schematic [file join $dir $cell.sch]
     suksize::write_file $schematic [drawing $sizes]
-    puts "wrote [relative $schematic]"
+    puts "wrote [suksize::relative $schematic]"
 
     set spice [netlist $schematic]
     set extras [check_netlist [suksize::read_file $spice] $sizes]
-    puts "wrote [relative $spice]"
+    puts "wrote [suksize::relative $spice]"
     dict for {model keys} $extras {
         puts "  $model: kit symbol adds [join $keys {, }]"
     }
 }
-
-# Accept a design file or the name of one under designs/.
-proc suksize::schematic::design_file {name} {
-    if {[file isfile $name]} {
-        return $name
-    }
-    set candidate [file join $suksize::root designs $name.tcl]
-    if {[file isfile $candidate]} {
-        return $candidate
-    }
-    suksize::fail "design $name: neither a file nor designs/$name.tcl"
-}
-
-proc suksize::schematic::relative {path} {
-    set path [file normalize $path]
-    set root [file normalize $suksize::root]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
-    return $path
-}
-
-# SIZES
-
-
 
 # DRAWING
 
@@ -277,21 +231,21 @@ proc suksize::schematic::netlist {schematic} {
     if {$failed} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
-            suksize::fail "xschem timed out after $xschem_timeout s on [relative $schematic]"
+            suksize::fail "xschem timed out after $xschem_timeout s on [suksize::relative $schematic]"
         }
-        suksize::fail "xschem failed on [relative $schematic]: [string trim $output]"
+        suksize::fail "xschem failed on [suksize::relative $schematic]: [string trim $output]"
     }
     if {[regexp -line {^.*Symbol not found.*$} $output line]} {
         suksize::fail "xschem: [string trim $line]"
     }
     if {![file isfile $spice] || [file size $spice] == 0} {
-        suksize::fail "xschem wrote no netlist [relative $spice]: [string trim $output]"
+        suksize::fail "xschem wrote no netlist [suksize::relative $spice]: [string trim $output]"
     }
 
     # xschem heads the netlist with the absolute schematic path; keep the file free of
     # machine paths by naming the schematic relative to the repository instead.
     set text [suksize::read_file $spice]
-    regsub -line {^\*\* sch_path: .*$} $text "** sch_path: [relative $schematic]" text
+    regsub -line {^\*\* sch_path: .*$} $text "** sch_path: [suksize::relative $schematic]" text
     suksize::write_file $spice $text
     return $spice
 }

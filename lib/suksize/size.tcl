@@ -152,6 +152,19 @@ proc suksize::size::worst_margin {margins} {
     return $worst
 }
 
+# Common source of a pair with its gates at VCM, with body effect: {source vgs}
+proc suksize::size::source_node {table device sizes current vcm corner what} {
+    set source 0.2
+    for {set step 0} {$step < 6} {incr step} {
+        set vgs [vgs_of $table $device $sizes $current 0.4 $source]
+        set source [expr {$vcm - $vgs}]
+        if {$source <= 0} {
+            suksize::fail "$what needs [format %.3f $vgs] V of Vgs at [corner_name $corner], above VCM"
+        }
+    }
+    return [list $source $vgs]
+}
+
 # Node voltages of the op-amp at one corner from the tables, and each device's Vds and Vdsat.
 proc suksize::size::table_margins {sizes currents corner} {
     lassign $corner process temp vdd
@@ -166,19 +179,11 @@ proc suksize::size::table_margins {sizes currents corner} {
     dict set margins MB [list $vgs_bias $vdsat_bias]
 
     # input pair and tail, with body effect
-    set i1 [dict get $currents M1A]
-    set tail 0.2
-    for {set step 0} {$step < 6} {incr step} {
-        set vgs1 [vgs_of $n M1A $sizes $i1 0.4 $tail]
-        set tail [expr {$vcm - $vgs1}]
-        if {$tail <= 0} {
-            suksize::fail "input pair needs [format %.3f $vgs1] V of Vgs at [corner_name $corner], above VCM"
-        }
-    }
+    lassign [source_node $n M1A $sizes [dict get $currents M1A] $vcm $corner "input pair"] tail vgs1
     dict set margins M0 [list $tail [vdsat_of $n M0 $sizes $vgs_bias $tail 0]]
 
     # first-stage loads set the stage-1 output
-    set vsg3 [vgs_of $p M3A $sizes $i1 0.9 0]
+    set vsg3 [vgs_of $p M3A $sizes [dict get $currents M3A] 0.9 0]
     set stage1 [expr {$vdd - $vsg3}]
     dict set margins M3A [list $vsg3 [vdsat_of $p M3A $sizes $vsg3 $vsg3 0]]
     dict set margins M3B [dict get $margins M3A]
@@ -197,15 +202,7 @@ proc suksize::size::table_margins {sizes currents corner} {
     dict set margins M13 [list $vgs13 [vdsat_of $n M13 $sizes $vgs13 $vgs13 0]]
 
     # output CMFB
-    set i7 [dict get $currents M7]
-    set tail2 0.2
-    for {set step 0} {$step < 6} {incr step} {
-        set vgs7 [vgs_of $n M7 $sizes $i7 0.4 $tail2]
-        set tail2 [expr {$vcm - $vgs7}]
-        if {$tail2 <= 0} {
-            suksize::fail "CMFB pair needs [format %.3f $vgs7] V of Vgs at [corner_name $corner], above VCM"
-        }
-    }
+    lassign [source_node $n M7 $sizes [dict get $currents M7] $vcm $corner "CMFB pair"] tail2 vgs7
     dict set margins M9 [list $tail2 [vdsat_of $n M9 $sizes $vgs_bias $tail2 0]]
     set vsg10 [vgs_of $p M10 $sizes [dict get $currents M10] 0.9 0]
     dict set margins M10 [list $vsg10 [vdsat_of $p M10 $sizes $vsg10 $vsg10 0]]

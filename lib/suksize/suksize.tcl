@@ -62,6 +62,29 @@ proc suksize::write_file {path text} {
     file rename -force $temporary $path
 }
 
+# Accept a design file or the name of one under designs/.
+proc suksize::design_file {name} {
+    variable root
+    if {[file isfile $name]} {
+        return $name
+    }
+    set candidate [file join $root designs $name.tcl]
+    if {[file isfile $candidate]} {
+        return $candidate
+    }
+    fail "design $name: neither a file nor designs/$name.tcl"
+}
+
+proc suksize::relative {path} {
+    variable root
+    set path [file normalize $path]
+    set top [file normalize $root]
+    if {[string first $top/ $path] == 0} {
+        return [string range $path [string length $top/] end]
+    }
+    return $path
+}
+
 proc suksize::build_dir {args} {
     variable root
     set dir [file join $root build {*}$args]

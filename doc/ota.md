@@ -40,7 +40,7 @@ The input pair is held to a gm/ID of at least 18 S/A at tt and 27 °C. The sizer
 
 ## Sizing
 
-`bin/suksize size` works from the gm/ID tables at ss, 125 °C, 1.62 V with low R and C. It sets Cc equal to the largest load, takes gm1 = 2π·UGB·Cc with a 30 % margin, fixes the pair's current density from its gm/ID at the nominal corner, and rounds the tail to whole bias units. The second stage's gm is solved so that the non-dominant pole lies at the unity-gain frequency, with the stage-1 node loaded by the pair's drains, the second stage's gate and a wiring allowance (120 fF per stage-1 node and 100 fF per output, about what the first extracted layouts showed). RZ is 2/gm5, which places the zero in the left half-plane at gm5/Cc. The candidate then runs the testbenches at all twelve corner combinations with the allowances added, and the sizer raises the bandwidth margin, the zero or the pole ratio until every corner holds its row, for at most 8 attempts. Finally it checks every transistor's Vds − Vdsat against 50 mV from the tables at ss, 125 °C, at ss, −40 °C and 1.62 V, and at ff, 125 °C and 1.98 V, and refuses a sizing that fails, naming the device.
+`bin/suksize size` works from the gm/ID tables at ss, 125 °C, 1.62 V with low R and C. It sets Cc equal to the largest load, takes gm1 = 2π·UGB·Cc with a 30 % margin, fixes the pair's current density from its gm/ID at the nominal corner, and rounds the tail to whole bias units. The second stage's gm is solved so that the non-dominant pole lies at the unity-gain frequency, with the stage-1 node loaded by the pair's drains, the second stage's gate and a wiring allowance (50 fF per stage-1 node and 80 fF per output, against 24 fF and 66 fF in the extracted layout of this sizing). RZ is 2/gm5, which places the zero in the left half-plane at gm5/Cc. The candidate then runs the testbenches at all twelve corner combinations with the allowances added, and the sizer raises the bandwidth margin, the zero or the pole ratio until every corner holds its row, for at most 8 attempts. Finally it checks every transistor's Vds − Vdsat against 50 mV from the tables at ss, 125 °C, at ss, −40 °C and 1.62 V, and at ff, 125 °C and 1.98 V, and refuses a sizing that fails, naming the device.
 
 `build/ctdsm/ota/sizing.md` holds the corner table of the last run.
 
