@@ -78,7 +78,7 @@ Second review
        a second-stage Vgs left 78 mV to 196 mV of Vds − Vdsat for second-stage densities of
        0.5 to 2.5 µA per square, not the 0 to 0.1 V of the case, and the margin shrinks toward
        the limit as the second stage goes into weak inversion. The op-amp now has a PMOS
-       common-source second stage, which leaves the pair 613 mV at that corner.
+       common-source second stage, which leaves the pair 666 mV at that corner.
      - ``tests/ota_op.test`` at ff, 125 °C, 1.98 V, the sizer's table check at that corner,
        and the op-amp rows at 125 °C and 1.98 V.
    * - 2. The start-up row passes when the bandgap settles in its low-current state.

@@ -168,7 +168,8 @@ test size-impossible-ugb "a unity-gain bandwidth of 5 GHz is refused and nothing
 } -result {1 1 0}
 
 test size-impossible-gm-id "a pair gm/ID just above the weak-inversion peak is refused" -constraints tables -body {
-    set peak [dict get [suksize::tables::max_gm_id [suksize::tables::load nfet_01v8 tt 27] 0.35 0.4 0.2] gm_id]
+    set length [dict get $suksize::size::choices l_pair]
+    set peak [dict get [suksize::tables::max_gm_id [suksize::tables::load nfet_01v8 tt 27] $length 0.4 0.2] gm_id]
     set asked [format %.2f [expr {$peak + 0.05}]]
     set design [scratch gmid.tcl [design_text [list "pair_gm_id_min 18" "pair_gm_id_min 18\n    gm_id_pair $asked" "design ctdsm" "design gmid"]]]
     set failed [catch {exec [info nameofexecutable] bin/suksize size $design 2>@1} output]

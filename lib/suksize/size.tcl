@@ -1,7 +1,7 @@
 namespace eval suksize::size {
     # Sizing choices; a design may override any of them in its ota section.
     variable choices {
-        l_pair 0.35  gm_id_pair 21
+        l_pair 0.5   gm_id_pair 21
         l_load 0.35  gm_id_second 10
         l_sink 0.5   gm_id_sink 10
         l_bias 0.5   gm_id_bias 18

@@ -12,9 +12,9 @@ The op-amp of the first integrator is a fully differential two-stage Miller ampl
 
 ## Why the second stage is PMOS
 
-With the input pair's gates at VCM, the pair's Vds is the stage-1 output level minus (VCM − Vgs1). The plan had an NMOS common-source second stage, which puts the stage-1 outputs one NMOS Vgs above ground. That leaves the pair 0.56 V at ss, −40 °C and 1.62 V but only 78 mV to 196 mV at ff, 125 °C and 1.98 V, depending on how far the second stage is in weak inversion (an operating-point run of the pair with its drain held at the second stage's Vgs, for 0.5 to 2.5 µA per square). A PMOS second stage puts the stage-1 outputs one PMOS Vsg below VDD instead, and the pair keeps 264 mV at the cold slow corner and 613 mV at the hot fast corner (`tests/ota_op.test`).
+With the input pair's gates at VCM, the pair's Vds is the stage-1 output level minus (VCM − Vgs1). The plan had an NMOS common-source second stage, which puts the stage-1 outputs one NMOS Vgs above ground. That leaves the pair 0.56 V of Vds − Vdsat at ss, −40 °C and 1.62 V but only 78 mV to 196 mV at ff, 125 °C and 1.98 V, depending on how far the second stage is in weak inversion (an operating-point run of the pair with its drain held at the second stage's Vgs, for 0.5 to 2.5 µA per square). A PMOS second stage puts the stage-1 outputs one PMOS Vsg below VDD instead, and the pair keeps 297 mV of Vds − Vdsat at the cold slow corner and 666 mV at the hot fast corner (`tests/ota_op.test`).
 
-The tail is the tightest device. At ss, −40 °C and 1.62 V it sits at VCM − Vgs1, about 0.15 V, so the bias mirror is drawn in weak inversion (gm/ID of 18 S/A at ss, 125 °C) to keep Vdsat near 60 mV.
+The tail is the tightest device. At ss, −40 °C and 1.62 V it sits at VCM − Vgs1, about 0.10 V, so the bias mirror is drawn in weak inversion (gm/ID of 18 S/A at ss, 125 °C) to keep Vdsat near 40 mV, which leaves it 68 mV of margin.
 
 ## Load
 
@@ -36,7 +36,7 @@ The rows below are our own, held in `signoff/ctdsm.parts.toml` at the three CI c
 | `ota_vocm` | within ±50 mV | the output CMFB holds the outputs at VCM |
 | `ota_offset` (stretch) | within ±5 mV over 6 samples | printed for the modulator's offset figure, gates nothing |
 
-The input pair is held to a gm/ID of at least 18 S/A at tt and 27 °C. The sizer uses 21 S/A there, which is 16.9 S/A at ss and 125 °C and 24.4 S/A at ff and −40 °C at the same current density.
+The input pair is held to a gm/ID of at least 18 S/A at tt and 27 °C. The sizer uses 21 S/A there, which is 17.0 S/A at ss and 125 °C and 24.2 S/A at ff and −40 °C at the same current density.
 
 ## Sizing
 
@@ -50,6 +50,6 @@ The input pair is held to a gm/ID of at least 18 S/A at tt and 27 °C. The sizer
 
 ## Open points
 
-- The offset sample spread (σ of about 2 mV) is larger than the plan's 1 mV because the pair is 14 µm² per side. It is printed as a stretch row. Larger input devices would lower it at the cost of stage-1 capacitance.
+- The offset row is a stretch row over 6 samples. On the schematic the spread was σ = 2.3 mV, and doubling the pair's area (L from 0.35 µm to 0.5 µm) moved it little, which points at the PMOS loads rather than the pair.
 - The bench load is the trim code that the rule picks from the kit's R and C. The modulator's benches will pick it from a calibration, and the first integrator's real load then replaces the ideal one.
 - The bias current comes from an ideal 10 µA source in the testbenches.
