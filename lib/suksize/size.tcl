@@ -499,10 +499,7 @@ proc suksize::size::first_cut {targets load omega pole_ratio} {
 
     set sizes [split_units $sizes $w_max]
     dict set sizes MD1 m [suksize::layout::quad_dummies $sizes]
-    set currents [currents_of $sizes $ibias]
-    set predicted [dict create gm1 $gm1 gm5 [expr {$gm_id5 * $i5}] c_comp [mim_value [dict get $sizes CCA]] \
-        c_stage1 $c_stage1 ugb_hz [expr {$gm1 / [mim_value [dict get $sizes CCA]] / 2 / acos(-1)}]]
-    return [dict create sizes $sizes currents $currents predicted $predicted]
+    return [dict create sizes $sizes currents [currents_of $sizes $ibias]]
 }
 
 # SIMULATION OF A CANDIDATE
@@ -650,7 +647,7 @@ proc suksize::size::size_ota {design work} {
         }
         dict set saturation $check $margins
     }
-    return [dict create sizes $sizes currents [dict get $cut currents] predicted [dict get $cut predicted] \
+    return [dict create sizes $sizes currents [dict get $cut currents] \
         results $results worst $worst history $history saturation $saturation load $load corner $corner \
         allowance $allowance]
 }

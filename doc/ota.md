@@ -40,13 +40,32 @@ The input pair is held to a gm/ID of at least 18 S/A at tt and 27 °C. The sizer
 
 ## Sizing
 
-`bin/suksize size` works from the gm/ID tables at ss, 125 °C, 1.62 V with low R and C. It sets Cc equal to the largest load, takes gm1 = 2π·UGB·Cc with a 30 % margin, fixes the pair's current density from its gm/ID at the nominal corner, and rounds the tail to whole bias units. The second stage's gm is solved so that the non-dominant pole lies at the unity-gain frequency, with the stage-1 node loaded by the pair's drains, the second stage's gate and a wiring allowance (50 fF per stage-1 node and 80 fF per output, against 24 fF and 66 fF in the extracted layout of this sizing). RZ is 2/gm5, which places the zero in the left half-plane at gm5/Cc. The candidate then runs the testbenches at all twelve corner combinations with the allowances added, and the sizer raises the bandwidth margin, the zero or the pole ratio until every corner holds its row, for at most 8 attempts. Finally it checks every transistor's Vds − Vdsat against 50 mV from the tables at ss, 125 °C, at ss, −40 °C and 1.62 V, and at ff, 125 °C and 1.98 V, and refuses a sizing that fails, naming the device.
+`bin/suksize size` works from the gm/ID tables at ss, 125 °C, 1.62 V with low R and C. It sets Cc equal to the largest load, takes gm1 = 2π·UGB·Cc with a 30 % margin, fixes the pair's current density from its gm/ID at the nominal corner, and rounds the tail to whole bias units. The second stage's gm is solved so that the non-dominant pole lies at the unity-gain frequency, with the stage-1 node loaded by the pair's drains, the second stage's gate and a wiring allowance (50 fF per stage-1 node and 80 fF per output, against 27 fF and 66 fF of wiring on those nets in the extracted layout of commit b1eb2fc). RZ is 2/gm5, which places the zero in the left half-plane at gm5/Cc. The candidate then runs the testbenches at all twelve corner combinations with the allowances added, and the sizer raises the bandwidth margin, the zero or the pole ratio until every corner holds its row, for at most 8 attempts. Finally it checks every transistor's Vds − Vdsat against 50 mV from the tables at ss, 125 °C, at ss, −40 °C and 1.62 V, and at ff, 125 °C and 1.98 V, and refuses a sizing that fails, naming the device.
 
 `build/ctdsm/ota/sizing.md` holds the corner table of the last run.
 
 ## Results after extraction
 
-@RESULTS@
+The figures below are from the CI run of commit b1eb2fc (`.ci/run` on a clean clone with an empty HOME, 2 cores, 183 s), read from `build/signoff/ctdsm/spec/values.csv`. Every row is simulated by `signoff` on the netlist that it extracted from the layout, with wiring capacitance. The layout is 12,679 µm², and drc, lvs and pex pass.
+
+| Corner | Temperature | Supply | Gain (dB) | UGB (MHz) | PM (deg) | Noise (nV/√Hz) | Current (µA) | VOCM (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | −40 °C | 1.62 V | 59.3 | 199.4 | 90.9 | 15.4 | 217 | −4.3 |
+| tt | −40 °C | 1.98 V | 60.9 | 258.3 | 88.5 | 15.3 | 238 | −5.0 |
+| tt | 125 °C | 1.62 V | 54.8 | 107.0 | 80.3 | 19.7 | 249 | −3.3 |
+| tt | 125 °C | 1.98 V | 56.1 | 116.6 | 82.3 | 19.4 | 263 | −4.7 |
+| ss_hot | −40 °C | 1.62 V | 58.6 | 168.0 | 79.0 | 15.4 | 216 | −4.1 |
+| ss_hot | −40 °C | 1.98 V | 60.3 | 194.5 | 81.2 | 15.2 | 237 | −4.5 |
+| ss_hot | 125 °C | 1.62 V | 54.0 | 106.4 | 67.3 | 19.7 | 247 | −2.9 |
+| ss_hot | 125 °C | 1.98 V | 55.2 | 114.0 | 68.9 | 19.4 | 261 | −4.0 |
+| ff_cold | −40 °C | 1.62 V | 59.5 | 310.8 | 82.7 | 15.4 | 218 | −4.5 |
+| ff_cold | −40 °C | 1.98 V | 61.1 | 413.7 | 67.3 | 15.3 | 238 | −5.6 |
+| ff_cold | 125 °C | 1.62 V | 55.3 | 112.5 | 92.4 | 19.6 | 250 | −3.8 |
+| ff_cold | 125 °C | 1.98 V | 56.5 | 127.1 | 94.3 | 19.4 | 266 | −5.4 |
+
+The input offset over 6 mismatch samples at tt ranged from −1.65 mV to 1.15 mV.
+
+The unity-gain bandwidth varies by a factor of 4 because the pair's gm follows 1/T at a fixed bias current and the trim code, and with it the load, falls from 7 when hot with low RC to 0 when cold with high RC. The least margin is at ss, 125 °C and 1.62 V, the corner that the requirement names, with the largest code.
 
 ## Open points
 
