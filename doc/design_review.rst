@@ -38,8 +38,8 @@ First review
      - serious
      - Short records in CI, one ``msa`` step, 6 mismatch samples, 5 bandgap corners, and a
        timed first record before the budget is relied on.
-     - In part: CI's own run time on 2 cores is recorded for the op-amp. The record cost of
-       the extracted modulator is not measured yet.
+     - In part: CI with the op-amp alone took 183 s on 2 cores (``doc/ota.md``). The record
+       cost of the extracted modulator is not measured yet.
    * - 5. The bandgap was signed off without mismatch, although one sigma of op-amp offset
        moves VREF by 2.2 %.
      - serious
