@@ -19,7 +19,7 @@ proc suksize::benches::ota_load {design} {
     }
     set c_load [expr {[suksize::trim::drawn $bank [dict get $bank top]] * $cap_high}]
     set r_load [expr {$r_next * $r_sum / ($r_next + $r_sum)}]
-    return [dict create c_nominal [dict get $bank c_nominal] c_load $c_load r_load $r_load]
+    return [dict create c_load $c_load r_load $r_load]
 }
 
 proc suksize::benches::setup {design} {
