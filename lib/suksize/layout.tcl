@@ -706,16 +706,15 @@ proc suksize::layout::run_magic {dir script} {
     if {![file readable $rc]} {
         suksize::fail "Magic rc file $rc not readable"
     }
-    if {[auto_execok magic] eq ""} {
-        suksize::fail "magic is not on the PATH"
+    foreach tool {magic timeout} {
+        if {[auto_execok $tool] eq ""} {
+            suksize::fail "$tool not found on PATH"
+        }
     }
     foreach stale [glob -nocomplain -directory $dir $cell.gds $cell.mag ${cell}_*.mag] {
         file delete -force $stale
     }
-    set command [list magic -dnull -noconsole -rcfile $rc $script]
-    if {[auto_execok timeout] ne ""} {
-        set command [list timeout $magic_timeout {*}$command]
-    }
+    set command [list timeout $magic_timeout magic -dnull -noconsole -rcfile $rc $script]
     set log [file join $dir ${cell}_layout.log]
     set here [pwd]
     cd $dir
