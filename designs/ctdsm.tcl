@@ -11,13 +11,9 @@ loop {
     eld 0.5
 }
 
-# Unscaled CIFF coefficients of the planning run. The loop stage replaces them once it exists.
+# First integrator's input gain. The feed-forward, resonator and direct-path coefficients
+# come from 'suksize loop'; their dynamic-range scaling is not built yet, so c1 stays 1.
 coefficients {
-    a1 0.796
-    a2 0.261
-    a3 0.041
-    g 0.00578
-    k0 0.366
     c1 1.0
 }
 

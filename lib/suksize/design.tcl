@@ -1,7 +1,7 @@
 namespace eval suksize::design {}
 
 # A design file is Tcl, read in a safe interpreter that knows only the design commands.
-proc suksize::design::read {path} {
+proc suksize::design::read {path {required {design loop network ota}}} {
     if {![file exists $path]} {
         suksize::fail "design file $path does not exist"
     }
@@ -18,7 +18,7 @@ proc suksize::design::read {path} {
         suksize::fail "design file $path: $message"
     }
     set design [dict merge $design $collected]
-    foreach section {design loop network ota} {
+    foreach section $required {
         if {![dict exists $design $section]} {
             suksize::fail "design file $path has no '$section' section"
         }

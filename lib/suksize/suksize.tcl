@@ -68,6 +68,9 @@ proc suksize::design_file {name} {
     if {[file isfile $name]} {
         return $name
     }
+    if {[string match *.tcl $name] || [string first / $name] >= 0} {
+        fail "design file $name does not exist"
+    }
     set candidate [file join $root designs $name.tcl]
     if {[file isfile $candidate]} {
         return $candidate
@@ -123,7 +126,7 @@ proc suksize::figures {text} {
     return $result
 }
 
-foreach part {design spice ota tables trim size schematic benches layout} {
+foreach part {design spice loop ota tables trim size schematic benches layout} {
     source [file join $suksize::libdir $part.tcl]
 }
 unset part
