@@ -4,15 +4,23 @@ SUKSIZE := bin/suksize
 OTA := build/$(NAME)/ota
 LIB := $(wildcard lib/suksize/*.tcl)
 
-.PHONY: all tables size schematic benches layout signoff test unit reference views clean
+.PHONY: all loop persian tables size schematic benches layout signoff test unit reference views clean
 
 all: signoff
 
+loop: build/$(NAME)/loop.txt
+persian: build/doc/persian_check.md
 tables: build/tables/done
 size: $(OTA)/sizes.tcl
 schematic: $(OTA)/ota.spice
 benches: build/$(NAME)/benches/done
 layout: $(OTA)/ota.gds
+
+build/$(NAME)/loop.txt: $(DESIGN) $(LIB)
+	$(SUKSIZE) loop $(DESIGN)
+
+build/doc/persian_check.md: doc/persian_check.tcl tests/cases/persian.tcl tests/cases/persian_hs.tcl $(LIB)
+	tclsh doc/persian_check.tcl $@
 
 build/tables/done: lib/suksize/tables.tcl lib/suksize/spice.tcl
 	$(SUKSIZE) tables
@@ -31,14 +39,15 @@ build/$(NAME)/benches/done: $(DESIGN) $(LIB)
 $(OTA)/ota.gds: $(OTA)/sizes.tcl
 	$(SUKSIZE) layout $(DESIGN)
 
-signoff: schematic benches layout
+signoff: loop persian schematic benches layout
 	signoff run signoff/$(NAME).toml
 
 # Committed views, rebuilt from the flow's output
-views: schematic
+views: schematic persian
 	cp $(OTA)/ota.sch schematics/ota.sch
+	cp build/doc/persian_check.md doc/persian_check.md
 
-test: schematic benches layout unit reference
+test: loop persian schematic benches layout unit reference
 
 unit:
 	tclsh tests/all.tcl

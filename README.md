@@ -2,7 +2,7 @@
 
 suksize turns a continuous-time delta-sigma loop description into a sized, drawn and checked circuit on SKY130. It sweeps gm/ID tables in ngspice, sizes the transistors from them, writes xschem schematics and ngspice testbenches, draws the layout in Magic with the PDK's device generators, and hands the result to `signoff`.
 
-The first block is a third-order CIFF modulator at 64 MHz for a low-IF GNSS receiver. Today the flow builds its first cell, the fully differential op-amp of the first integrator, from tables to a signed-off layout. The loop algebra, the rest of the modulator and its bandgap reference are open, and `signoff/pending` lists every part and row that is not built or not met yet.
+The first block is a third-order CIFF modulator at 64 MHz for a low-IF GNSS receiver. Today the flow synthesises its loop (NTF, impulse-invariant loop filter and excess-loop-delay compensation) and builds its first cell, the fully differential op-amp of the first integrator, from tables to a signed-off layout. The time-domain loop and jitter model, the rest of the modulator and its bandgap reference are open, and `signoff/pending` lists every part and row that is not built or not met yet.
 
 ## Set-up on a fresh machine
 
@@ -23,6 +23,7 @@ The specification's limits are copies of the locked files (`signoff/*.limits.tom
 
 | Stage | Command | Writes |
 |---|---|---|
+| Loop | `bin/suksize loop designs/ctdsm.tcl` | `build/ctdsm/loop.txt` (NTF, H(s), delay-compensated and CIFF coefficients) |
 | Tables | `bin/suksize tables` | `build/tables/<device>_<corner>_<temp>.csv` |
 | Size | `bin/suksize size designs/ctdsm.tcl` | `build/ctdsm/ota/sizes.tcl`, `sizing.md` |
 | Schematic | `bin/suksize schematic designs/ctdsm.tcl` | `build/ctdsm/ota/ota.sch`, `ota.spice` |
@@ -30,7 +31,9 @@ The specification's limits are copies of the locked files (`signoff/*.limits.tom
 | Layout | `bin/suksize layout designs/ctdsm.tcl` | `build/ctdsm/ota/ota.mag`, `ota.gds` |
 | Sign-off | `signoff run signoff/ctdsm.toml` | `build/signoff/ctdsm/report.json`, `spec/table.md` |
 
-Every stage reads what the one before wrote, so any stage can be rerun alone. `make views` copies the generated schematic to `schematics/ota.sch`, which is committed and compared with a fresh build by `signoff`.
+Every stage reads what the one before wrote, so any stage can be rerun alone. `make views` copies the generated schematic to `schematics/ota.sch` and the generated check of the Persian paper to `doc/persian_check.md`. Both are committed and compared with a fresh build by `signoff`.
+
+The loop stage also reads a loop given as NTF zeros and poles, as NTF factors or as an integrator chain's H(s). `doc/loop.md` describes the method and the design's loop.
 
 ## Repository
 
