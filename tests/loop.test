@@ -340,6 +340,7 @@ foreach {case pattern} {
     garbled {*missing close-brace*}
     text {*not a number*}
     unknown_key {*unknown key 'delay'*}
+    no_hinf {*needs 'hinf'*}
     chain_resonator {*form chain needs every NTF zero at DC*}
     unpaired {*conjugate pairs*}
     two_kinds {*exactly one of*}

@@ -63,33 +63,26 @@ proc suksize::loop::read {path} {
     }
     dict set spec tau $tau
 
-    switch -- [dict get $spec kind] {
+    set needed {synthesis {order osr hinf zeros} roots {ntf_zeros ntf_poles} factors {ntf_numerator ntf_denominator}}
+    set kind [dict get $spec kind]
+    foreach key [expr {[dict exists $needed $kind] ? [dict get $needed $kind] : {}}] {
+        if {![dict exists $loop $key]} {
+            suksize::fail "loop in $path: an NTF given by [join [dict get $needed $kind] {, }] needs '$key'"
+        }
+    }
+
+    switch -- $kind {
         synthesis {
-            foreach key {order osr hinf zeros} {
-                if {![dict exists $loop $key]} {
-                    suksize::fail "loop in $path: synthesis needs '$key'"
-                }
-            }
             dict set spec order [dict get $loop order]
             dict set spec osr [suksize::number [dict get $loop osr] "loop osr"]
             dict set spec hinf [suksize::number [dict get $loop hinf] "loop hinf"]
             dict set spec zeros [dict get $loop zeros]
         }
         roots {
-            foreach key {ntf_zeros ntf_poles} {
-                if {![dict exists $loop $key]} {
-                    suksize::fail "loop in $path: an NTF given as roots needs '$key'"
-                }
-            }
             dict set spec ntf_zeros [parse_roots [dict get $loop ntf_zeros] ntf_zeros]
             dict set spec ntf_poles [parse_roots [dict get $loop ntf_poles] ntf_poles]
         }
         factors {
-            foreach key {ntf_numerator ntf_denominator} {
-                if {![dict exists $loop $key]} {
-                    suksize::fail "loop in $path: an NTF given as factors needs '$key'"
-                }
-            }
             dict set spec ntf_numerator [parse_factors [dict get $loop ntf_numerator] ntf_numerator]
             dict set spec ntf_denominator [parse_factors [dict get $loop ntf_denominator] ntf_denominator]
         }
