@@ -101,3 +101,34 @@ Second review
      - serious
      - A calibration that uses ports only, and a bench that runs that same procedure.
      - Not built yet: listed under ``suksize:cell:ctdsm``.
+
+Loop stage
+----------
+
+The plan's loop figures were recomputed when the loop stage was built (``doc/loop.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The plan's CIFF coefficients for a 0.5 Ts delay give a3 = 0.041, which is the
+       undelayed value (0.0405). With the delay the loop needs a3 = 0.0398, and a1 and a2 are
+       0.001 lower than planned.
+     - minor
+     - The design file no longer carries the planning coefficients, and the loop stage
+       computes them from the NTF.
+     - ``tests/reference/test_loop.py`` (CIFF coefficients against scipy within 1e−6) and
+       ``tests/loop.test`` (``command-ctdsm``).
+   * - The plan takes the Persian paper's printed H(s) as mapped from its printed NTF. It was
+       mapped from the paper's L(z), which does not follow from that NTF, and its expanded
+       constant 0.692 is a slip for 0.914.
+     - minor
+     - Printed values are listed beside their recomputations, and none is a pass mark. The
+       delay compensation is checked on the printed H(s), where the paper's equations
+       (5) to (8) start.
+     - ``doc/persian_check.md``, rebuilt and compared by sign-off, and
+       ``tests/reference/test_loop.py``.
