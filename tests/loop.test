@@ -298,6 +298,12 @@ test factors-at-infinity "NTF(inf) 2e-9 off 1 is refused, 5e-10 off is accepted"
     list $past [string match *non-causal* $message] [dict get [suksize::loop::run $spec] order]
 } -result {1 1 3}
 
+test factors-expanded "an expanded (z - 1)^3 gives the same H(s) as three factors" -body {
+    set spec [dict create kind factors form chain tau 0.5 ntf_numerator {{1 -3 3 -1}} \
+        ntf_denominator {{1 -0.157} {1 -0.0286 0.0576}}]
+    expr {[worst_gap [dict get [suksize::loop::run $spec] k] [dict get $persian k]] < 1e-12}
+} -result 1
+
 test poly-roots-quartic "roots of (z - 0.5)(z + 0.3)(z^2 - 0.2z + 0.5) are found" -body {
     set coefficients [suksize::loop::poly_from_factors {{1 -0.5} {1 0.3} {1 -0.2 0.5}}]
     set found [suksize::loop::sort_roots [suksize::loop::poly_roots $coefficients]]

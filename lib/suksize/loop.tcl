@@ -364,12 +364,33 @@ proc suksize::loop::roots_of_factors {factors} {
 }
 
 # Roots of a real polynomial, coefficients in descending powers. Linear and quadratic ones are
-# solved in closed form, others by Durand-Kerner with Newton polishing.
+# solved in closed form, others by Durand-Kerner with Newton polishing. Roots at z = 1 are
+# divided out first, because a multiple root there, as in an expanded (z - 1)^3, would come
+# out of the iteration only to about the cube root of the rounding error.
 proc suksize::loop::poly_roots {coefficients} {
     set lead [lindex $coefficients 0]
     set monic {}
     foreach value $coefficients {
         lappend monic [expr {double($value) / $lead}]
+    }
+    set found {}
+    while {[llength $monic] > 2} {
+        set size 0.0
+        set quotient {}
+        set carry 0.0
+        foreach value $monic {
+            set size [expr {$size + abs($value)}]
+            set carry [expr {$carry + $value}]
+            lappend quotient $carry
+        }
+        if {abs([lindex $quotient end]) > 1e-12 * $size} {
+            break
+        }
+        lappend found [complex 1.0 0.0]
+        set monic [lrange $quotient 0 end-1]
+    }
+    if {[llength $found] > 0} {
+        return [concat $found [poly_roots $monic]]
     }
     set degree [expr {[llength $monic] - 1}]
     if {$degree == 1} {
