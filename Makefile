@@ -19,7 +19,7 @@ layout: $(OTA)/ota.gds
 build/$(NAME)/loop.txt: $(DESIGN) $(LIB)
 	$(SUKSIZE) loop $(DESIGN)
 
-build/doc/persian_check.md: doc/persian_check.tcl tests/cases/persian.tcl tests/cases/persian_hs.tcl $(LIB)
+build/doc/persian_check.md: doc/persian_check.tcl $(LIB)
 	tclsh doc/persian_check.tcl $@
 
 build/tables/done: lib/suksize/tables.tcl lib/suksize/spice.tcl

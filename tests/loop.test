@@ -5,7 +5,6 @@ lappend auto_path [file join $root lib]
 package require suksize
 cd $root
 
-namespace eval suksize::loop {}
 set pi [expr {acos(-1.0)}]
 
 proc worst_gap {first second} {

@@ -816,11 +816,11 @@ proc suksize::loop::report {result} {
         lappend lines [line osr [dict get $result osr]] [line hinf_target [dict get $result hinf_target]]
     }
     lappend lines [line ntf_hinf [dict get $result hinf]]
-    foreach set {zero pole} key {zeros poles} {
+    foreach kind {zero pole} key {zeros poles} {
         set index 0
         foreach root [dict get $result $key] {
             incr index
-            lappend lines [line ntf_${set}${index}_re [real $root]] [line ntf_${set}${index}_im [imag $root]]
+            lappend lines [line ntf_${kind}${index}_re [real $root]] [line ntf_${kind}${index}_im [imag $root]]
         }
     }
     set index 0

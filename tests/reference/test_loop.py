@@ -277,7 +277,7 @@ def test_reference_hs_round_trip():
     assert np.max(np.abs(result["k"] - PAPER_HS)) < 1e-9
 
 
-# TOOL: INPUT HANDLING
+# TOOL: LOOP FILES
 
 @pytest.mark.parametrize("case", CASES, ids=case_id)
 def test_case_table_matches_file(case):
