@@ -4,12 +4,15 @@ SUKSIZE := bin/suksize
 OTA := build/$(NAME)/ota
 LIB := $(wildcard lib/suksize/*.tcl)
 
-.PHONY: all loop persian tables size schematic benches layout signoff test unit reference views clean
+.PHONY: all loop persian jitter scale trim tables size schematic benches layout signoff test unit reference views clean
 
 all: signoff
 
 loop: build/$(NAME)/loop.txt
 persian: build/doc/persian_check.md
+jitter: build/$(NAME)/jitter.txt
+scale: build/$(NAME)/scale.txt
+trim: build/$(NAME)/trim_study.md
 tables: build/tables/done
 size: $(OTA)/sizes.tcl
 schematic: $(OTA)/ota.spice
@@ -21,6 +24,15 @@ build/$(NAME)/loop.txt: $(DESIGN) $(LIB)
 
 build/doc/persian_check.md: doc/persian_check.tcl $(LIB)
 	tclsh doc/persian_check.tcl $@
+
+build/$(NAME)/jitter.txt: $(DESIGN) $(LIB)
+	$(SUKSIZE) jitter $(DESIGN)
+
+build/$(NAME)/scale.txt: $(DESIGN) $(LIB)
+	$(SUKSIZE) scale $(DESIGN)
+
+build/$(NAME)/trim_study.md: $(DESIGN) $(LIB)
+	$(SUKSIZE) trim $(DESIGN)
 
 build/tables/done: lib/suksize/tables.tcl lib/suksize/spice.tcl
 	$(SUKSIZE) tables
@@ -39,15 +51,16 @@ build/$(NAME)/benches/done: $(DESIGN) $(LIB)
 $(OTA)/ota.gds: $(OTA)/sizes.tcl
 	$(SUKSIZE) layout $(DESIGN)
 
-signoff: loop persian schematic benches layout
+signoff: loop persian trim schematic benches layout
 	signoff run signoff/$(NAME).toml
 
 # Committed views, rebuilt from the flow's output
-views: schematic persian
+views: schematic persian trim
 	cp $(OTA)/ota.sch schematics/ota.sch
 	cp build/doc/persian_check.md doc/persian_check.md
+	cp build/$(NAME)/trim_study.md doc/trim_study.md
 
-test: loop persian schematic benches layout unit reference
+test: loop persian jitter scale trim schematic benches layout unit reference
 
 unit:
 	tclsh tests/all.tcl

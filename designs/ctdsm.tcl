@@ -11,14 +11,26 @@ loop {
     eld 0.5
 }
 
-# First integrator's input gain. The feed-forward, resonator and direct-path coefficients
-# come from 'suksize loop'; their dynamic-range scaling is not built yet, so c1 stays 1.
+# First integrator's input gain as the op-amp is sized now. 'suksize scale' gives the gain
+# that keeps x1 inside its range; the integrator cell takes that one.
 coefficients {
     c1 1.0
 }
 
+# Linear range of every integrator output, differential peak in volts. Each output then moves
+# 0.5 V either side of VCM = 0.8 V, which leaves about 0.3 V to either rail at 1.62 V.
+# The largest peak at -3 dBFS fills 0.9 of that range, and window is the temperature change
+# in C that a calibrated trim code must hold for.
+scaling {
+    swing 1.0
+    fill 0.9
+    window 40
+}
+
 # NETWORK AROUND THE FIRST INTEGRATOR
 network {
+    vrefp 1.2
+    vrefn 0.4
     r_in 50e3
     r_dac 50e3
     r_next 50e3

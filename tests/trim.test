@@ -13,13 +13,6 @@ proc ratio_for {code} {
     return [expr {[dict get $bank c_nominal] / [suksize::trim::drawn $bank $code]}]
 }
 
-# Ratio at which the rule moves from one code to the next
-proc boundary {code} {
-    global bank
-    set between [expr {[dict get $bank c_min] + ($code + 0.5) * [dict get $bank c_unit]}]
-    return [expr {[dict get $bank c_nominal] / $between}]
-}
-
 # BANK
 
 test bank-hand "the bank spans C_nominal/1.5 to C_nominal/0.59 in 7 steps" -body {
@@ -51,10 +44,20 @@ test code-nominal "each code's own ratio gives that code" -body {
     set codes
 } -result {0 1 2 3 4 5 6 7}
 
-test code-just-past-boundary "just past the 3/4 boundary the code moves, just before it does not" -body {
-    set edge [boundary 3]
+test code-just-past-boundary "just below code 3's own ratio the code moves to 4, just above it stays" -body {
+    set edge [ratio_for 3]
     list [suksize::trim::code $bank [expr {$edge * 1.0001}]] [suksize::trim::code $bank [expr {$edge * 0.9999}]]
 } -result {3 4}
+
+test code-never-fast "between two codes the rule takes the larger capacitance, so alpha stays at most 1" -body {
+    set worst 0.0
+    for {set step 0} {$step <= 200} {incr step} {
+        set ratio [expr {0.59 + $step * (1.5 - 0.59) / 200}]
+        set code [suksize::trim::code $bank $ratio]
+        set worst [expr {max($worst, [dict get $bank c_nominal] / ($ratio * [suksize::trim::drawn $bank $code]))}]
+    }
+    expr {$worst <= 1.0 + 1e-9}
+} -result 1
 
 test code-clips-low-ratio "a ratio below the trim range takes the largest code" -body {
     suksize::trim::code $bank 0.3
@@ -120,5 +123,18 @@ test bench-code-hand "the bench picks the rule's code at ss, 125 C, low RC" -bod
     list [expr {abs([dict get $figures rc_ratio] / $ratio - 1) < 0.005}] \
         [expr {int([dict get $figures trim_code])}] [suksize::trim::code $bank $ratio]
 } -result [list 1 7 7]
+
+# At tt and 27 C the ratio is 1, which needs 2.27 units: the rule takes 3, where rounding to
+# the nearest unit would take 2, so the deck's rule and the tool's must agree on the sense.
+test bench-code-nominal "the bench picks the rule's code at tt, 27 C" -body {
+    set setup [suksize::benches::setup $design]
+    set dir [file join build test trim]
+    set netlist [file join $dir ota.spice]
+    suksize::write_file $netlist [suksize::ota::netlist [suksize::read_file tests/cases/ota_sizes_probe.tcl]]
+    set deck [suksize::benches::standalone [suksize::benches::deck ota_op $setup] {tt 27 1.8 nom nom} $netlist]
+    set figures [suksize::spice::figures_of trim_nominal [file join $dir nominal] $deck]
+    list [expr {abs([dict get $figures rc_ratio] - 1) < 0.01}] \
+        [expr {int([dict get $figures trim_code])}] [suksize::trim::code $bank [dict get $figures rc_ratio]]
+} -result [list 1 3 3]
 
 cleanupTests

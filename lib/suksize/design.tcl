@@ -8,7 +8,7 @@ proc suksize::design::read {path {required {design loop network ota}}} {
     set text [suksize::read_file $path]
     set interp [interp create -safe]
     set design [dict create file $path]
-    foreach command {design loop coefficients network ota} {
+    foreach command {design loop coefficients network scaling ota} {
         $interp alias $command suksize::design::collect $command
     }
     variable collected [dict create]

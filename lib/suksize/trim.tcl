@@ -6,6 +6,7 @@ namespace eval suksize::trim {
     variable tnom 25.0
     variable nominal_temp 27.0
     variable sample_side 10.0
+    variable code_tolerance 1e-9 ;# of a unit, so that a code's own ratio picks that code
 }
 
 # BANK
@@ -41,14 +42,17 @@ proc suksize::trim::drawn {bank code} {
     return [expr {[dict get $bank c_min] + $code * [dict get $bank c_unit]}]
 }
 
-# Code for a measured R*C product relative to nominal
+# Code for a measured R*C product relative to nominal: the smallest capacitance that is at
+# least the one needed. Integrators left fast lose stability within about 12 %, while slow ones
+# only lose some SQNR, so the rule never rounds toward fast.
 proc suksize::trim::code {bank ratio} {
+    variable code_tolerance
     set ratio [suksize::number $ratio "R*C ratio"]
     if {$ratio <= 0} {
         suksize::fail "R*C ratio must be positive, not $ratio"
     }
     set needed [expr {[dict get $bank c_nominal] / $ratio}]
-    set code [expr {int(floor(($needed - [dict get $bank c_min]) / [dict get $bank c_unit] + 0.5))}]
+    set code [expr {int(ceil(($needed - [dict get $bank c_min]) / [dict get $bank c_unit] - $code_tolerance))}]
     return [expr {min(max($code, 0), [dict get $bank top])}]
 }
 
@@ -81,6 +85,7 @@ BTEMP ctemp 0 V=temper
 }
 
 proc suksize::trim::bench_control {bank r_load loads} {
+    variable code_tolerance
     variable tc1
     variable tc2
     variable tnom
@@ -97,8 +102,8 @@ proc suksize::trim::bench_control {bank r_load loads} {
         [format "let drift = (1+(%g)*dt+(%g)*dt*dt)/(%.9g)" $tc1 $tc2 [expr {1 + $tc1 * $nominal + $tc2 * $nominal * $nominal}]] \
         [format "let c_ratio = @c.xcsample.c1\[capacitance\]/%.6g" $c_nominal] \
         "let rc_ratio = r_ratio*drift*c_ratio" \
-        [format "let trim_code = floor((%.6g/rc_ratio-%.6g)/%.6g+0.5)" \
-            [dict get $bank c_nominal] [dict get $bank c_min] [dict get $bank c_unit]] \
+        [format "let trim_code = ceil((%.6g/rc_ratio-%.6g)/%.6g-%g)" \
+            [dict get $bank c_nominal] [dict get $bank c_min] [dict get $bank c_unit] $code_tolerance] \
         "if trim_code lt 0" "let trim_code = 0" "end" \
         "if trim_code gt [dict get $bank top]" "let trim_code = [dict get $bank top]" "end" \
         [format "let c_load = (%.6g+trim_code*%.6g)*c_ratio" [dict get $bank c_min] [dict get $bank c_unit]] \
@@ -108,4 +113,80 @@ proc suksize::trim::bench_control {bank r_load loads} {
     }
     lappend lines {echo "trim_code = $&trim_code"} {echo "rc_ratio = $&rc_ratio"}
     return [join $lines \n]
+}
+
+# KIT SPREAD
+
+# Sheet resistance of res_xhigh_po, its temperature coefficients and the MiM area and edge
+# terms at the kit's low, nominal and high R and C corners, read from the kit's own model files.
+proc suksize::trim::kit_spread {} {
+    set dir [file join [suksize::kit_dir] libs.tech combined]
+    set library [suksize::read_file [file join $dir sky130.lib.spice]]
+    set factors [regexp -all -inline {corner_factor\s*=\s*([-+0-9.eE]+)} $library]
+    if {[llength $factors] == 0} {
+        suksize::fail "no corner_factor in [file join $dir sky130.lib.spice]"
+    }
+    foreach {- value} $factors {
+        if {$value != 1} {
+            suksize::fail "corner_factor $value in the kit's library; the spread is read for 1 only"
+        }
+    }
+    set spread [dict create]
+    foreach level {low nom high} {
+        dict set spread res $level [corner_value [file join $dir continuous parameters_res_$level.spice] \
+            sw_sky130_fd_pr__res_xhigh_po_rs]
+        foreach name {sw_cap_mim_ca sw_cap_mim_dw} {
+            dict set spread $name $level [corner_value [file join $dir continuous parameters_cap_$level.spice] $name]
+        }
+    }
+    set models [file join $dir continuous models_resistors.spice]
+    set text [suksize::read_file $models]
+    set start [string first "subckt  sky130_fd_pr__res_xhigh_po " $text]
+    if {$start < 0} {
+        set start [string first "subckt sky130_fd_pr__res_xhigh_po " $text]
+    }
+    set stop [string first ".ends sky130_fd_pr__res_xhigh_po" $text $start]
+    if {$start < 0 || $stop < 0} {
+        suksize::fail "no res_xhigh_po subcircuit in $models"
+    }
+    set body [string range $text $start $stop]
+    if {![regexp {\.model\s+resbody\s+r\s+tc1\s*=\s*\{([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([-+][0-9.]+(?:[eE][-+]?[0-9]+)?)\*sw_sky130_fd_pr__res_xhigh_po_rs\}\s+tc2\s*=\s*([-+0-9.eE]+)\s+tnom\s*=\s*([-+0-9.eE]+)} \
+            $body -> tc1_offset tc1_slope tc2 tnom]} {
+        suksize::fail "res_xhigh_po body model in $models has no tc1, tc2 and tnom in the expected form"
+    }
+    foreach name {tc1_offset tc1_slope tc2 tnom} {
+        dict set spread $name [suksize::number [set $name] "res_xhigh_po $name"]
+    }
+    return $spread
+}
+
+# A parameter written as {nominal+corner_factor*step}, at corner_factor 1
+proc suksize::trim::corner_value {path name} {
+    set text [suksize::read_file $path]
+    if {![regexp "\\.param\\s+$name\\s*=\\s*\\{(\[-+0-9.eE\]+)\\+corner_factor\\*(\[-+0-9.eE\]+)\\}" $text -> nominal step]} {
+        suksize::fail "no $name written as {nominal+corner_factor*step} in $path"
+    }
+    return [expr {[suksize::number $nominal $name] + [suksize::number $step $name]}]
+}
+
+# R*C of a square MiM capacitor and a resistor body relative to tt at the nominal temperature,
+# for one R level and one C level of the kit at one temperature. The resistor's end resistance
+# and width bias and the capacitor's own temperature dependence (none in the kit) are left out.
+proc suksize::trim::rc_ratio {spread r_level c_level temp capacitance} {
+    variable nominal_temp
+    set area_nominal [dict get $spread sw_cap_mim_ca nom]
+    set edge_nominal [expr {[dict get $spread sw_cap_mim_dw nom] * 1e6}]
+    set side [expr {sqrt($capacitance / $area_nominal) - $edge_nominal}]
+    set c_ratio [expr {[dict get $spread sw_cap_mim_ca $c_level] * ($side + [dict get $spread sw_cap_mim_dw $c_level] * 1e6) ** 2
+        / $capacitance}]
+    set sheet [dict get $spread res $r_level]
+    set sheet_nominal [dict get $spread res nom]
+    set r_ratio [expr {$sheet / $sheet_nominal * [drift $spread $sheet $temp] / [drift $spread $sheet_nominal $nominal_temp]}]
+    return [expr {$r_ratio * $c_ratio}]
+}
+
+proc suksize::trim::drift {spread sheet temp} {
+    set tc1 [expr {[dict get $spread tc1_offset] + [dict get $spread tc1_slope] * $sheet}]
+    set delta [expr {$temp - [dict get $spread tnom]}]
+    return [expr {1.0 + $tc1 * $delta + [dict get $spread tc2] * $delta * $delta}]
 }
