@@ -28,7 +28,9 @@ First review
    * - 2. A DC offset spread by the Hann window into bin 1 was counted as in-band noise.
      - serious
      - The noise sum starts at bin 3 and the offset is printed as ``offset_mv``.
-     - Not built yet: the spectrum test against numpy with a known DC term.
+     - ``tests/reference/test_spectrum.py`` (a bitstream with a DC offset of 1 % of full
+       scale against numpy) and ``tests/sim.test`` (``spectrum-offset``). The
+       ``sndr_mismatch`` row comes with the modulator.
    * - 3. With the clock stopped the held DAC bit rails the first integrator, so the
        calibration ramps read zero.
      - serious
@@ -132,3 +134,56 @@ The plan's loop figures were recomputed when the loop stage was built (``doc/loo
        (5) to (8) start.
      - ``doc/persian_check.md``, rebuilt and compared by sign-off, and
        ``tests/reference/test_loop.py``.
+
+Time-domain loop and trim study
+-------------------------------
+
+These cases came up when the time-domain loop and the trim study were built
+(``doc/time_domain.md``, ``doc/trim_study.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The plan scales the states at the worst residual of the trim, but a code set at one
+       temperature drifts with the resistors. With the states scaled at the residual ends
+       alone (and the rule of the next case), a study run found that 2 °C of warming took
+       the loop out of its range.
+     - serious
+     - The states are scaled over the operating range of α, the residual followed through a
+       40 °C calibration window, and the largest peak at −3 dBFS fills 0.9 of the range. The
+       study refuses a design whose operating range is not stable at −3 dBFS.
+     - ``doc/trim_study.md`` (tolerated rise 52 °C), rebuilt and compared by sign-off, and
+       ``tests/study.test`` (``trim-refused`` with a 120 °C window).
+   * - Rounding the trim code to the nearest unit leaves the integrators up to 10 % fast
+       (α = 1.103 at hh), while slow integrators only lose SQNR. With that rule and the states
+       scaled at the residual ends, the loop left its range at α = 1.125 at −3 dBFS and a
+       code held for only 7 °C of warming.
+     - serious
+     - The rule takes the smallest capacitance that is not below the one needed, so α stays
+       at most 1 (0.826 to 0.999 over the corners). The testbenches' control scripts use the
+       same rule.
+     - ``tests/trim.test`` (``code-never-fast``, ``bench-code-nominal`` at tt and 27 °C,
+       where the two rules differ).
+   * - Scaled for its range, the first integrator needs c1 = 0.636, a capacitor 1.57 times
+       larger than the 0.3125 pF that the op-amp is sized and signed off with.
+     - moderate
+     - None yet. The integrator cell takes the scaled gains, and the first op-amp must then
+       be sized for the larger load.
+     - Not built yet: listed under ``suksize:cell:integrator``.
+   * - The plan gives the R·C spread as 0.59 to 1.50. From the kit's model parameters,
+       including the MiM edge growth, it reaches 1.546 at hh and −40 °C, above the bank's
+       top ratio of 1.5.
+     - minor
+     - None needed. Code 0 leaves α = 0.97 there, inside the residual range.
+     - ``doc/trim_study.md`` and ``tests/study.test`` (``rc-ratio-hand``).
+   * - The plan's −73.5 dBFS quantization-noise item is 1.2 dB low. The loop's in-band
+       quantization noise at −6 dBFS is −72.3 dBFS over 65,536 samples.
+     - minor
+     - None needed. The budget's total moves from −69.2 dBFS to −68.7 dBFS, about 62.7 dB
+       SNDR at −6 dBFS against the 50 dB limit.
+     - ``doc/time_domain.md``.

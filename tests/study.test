@@ -312,6 +312,30 @@ test trim-refused "a calibration window of 120 C takes the operating range past 
     list $failed [string match "*operating range*is not inside the stable range*" $output]
 } -result {1 1}
 
+# A one-bit bank leaves the slowest corners near alpha = 0.4, where the SNDR is far below 50 dB.
+test trim-refused-residual "a one-bit bank leaves a residual range that the loop cannot hold" -body {
+    lassign [suksize_run trim [variant onebit [list "trim_bits 3" "trim_bits 1" "window 40" "window 0"]]] failed output
+    list $failed [string match "*residual range*is not inside the stable range*" $output]
+} -result {1 1}
+
+test study-missing "every study command refuses a missing design file" -body {
+    set codes {}
+    foreach command {jitter scale msa trim} {
+        lassign [suksize_run $command tests/cases/no_such_design.tcl] failed output
+        lappend codes [expr {$failed && [string match "*does not exist*" $output]}]
+    }
+    set codes
+} -result {1 1 1 1}
+
+test study-garbled "every study command refuses a garbled design file" -body {
+    set codes {}
+    foreach command {jitter scale msa trim} {
+        lassign [suksize_run $command tests/cases/bad_loop_garbled.tcl] failed output
+        lappend codes [expr {$failed && [string match "suksize: error:*" $output]}]
+    }
+    set codes
+} -result {1 1 1 1}
+
 test trim-no-osr "a loop without an OSR cannot be studied" -body {
     lassign [suksize_run trim tests/cases/persian.tcl] failed output
     list $failed [string match "*gives no OSR*" $output]

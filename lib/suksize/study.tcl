@@ -708,11 +708,11 @@ proc suksize::study::trim_main {args} {
         }
     }
     puts [join $lines \n]
-    if {![dict get $study window_inside]} {
-        suksize::fail "the operating range [format %.4f [dict get $prepared run_low alpha]] to [format %.4f [dict get $prepared run_high alpha]] over a [dict get $prepared window] C window is not inside the stable range [format %.4f [lindex $margin_low 0]] to [format %.4f [lindex $margin_high 0]] with 1 dB of margin"
-    }
     if {![dict get $study inside]} {
         suksize::fail "the residual range [format %.4f [dict get $prepared low alpha]] to [format %.4f [dict get $prepared high alpha]] is not inside the stable range [format %.4f [lindex $margin_low 0]] to [format %.4f [lindex $margin_high 0]] with 1 dB of margin"
+    }
+    if {![dict get $study window_inside]} {
+        suksize::fail "the operating range [format %.4f [dict get $prepared run_low alpha]] to [format %.4f [dict get $prepared run_high alpha]] over a [dict get $prepared window] C window is not inside the stable range [format %.4f [lindex $margin_low 0]] to [format %.4f [lindex $margin_high 0]] with 1 dB of margin"
     }
 }
 

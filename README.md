@@ -2,7 +2,7 @@
 
 suksize turns a continuous-time delta-sigma loop description into a sized, drawn and checked circuit on SKY130. It sweeps gm/ID tables in ngspice, sizes the transistors from them, writes xschem schematics and ngspice testbenches, draws the layout in Magic with the PDK's device generators, and hands the result to `signoff`.
 
-The first block is a third-order CIFF modulator at 64 MHz for a low-IF GNSS receiver. Today the flow synthesises its loop (NTF, impulse-invariant loop filter and excess-loop-delay compensation) and builds its first cell, the fully differential op-amp of the first integrator, from tables to a signed-off layout. The time-domain loop and jitter model, the rest of the modulator and its bandgap reference are open, and `signoff/pending` lists every part and row that is not built or not met yet.
+The first block is a third-order CIFF modulator at 64 MHz for a low-IF GNSS receiver. Today the flow synthesises its loop (NTF, impulse-invariant loop filter and excess-loop-delay compensation), runs it in an exact time-domain model for the clock-jitter check, the state scaling and the trim study, and builds its first cell, the fully differential op-amp of the first integrator, from tables to a signed-off layout. The rest of the modulator and its bandgap reference are open, and `signoff/pending` lists every part and row that is not built or not met yet.
 
 ## Set-up on a fresh machine
 
@@ -24,6 +24,9 @@ The specification's limits are copies of the locked files (`signoff/*.limits.tom
 | Stage | Command | Writes |
 |---|---|---|
 | Loop | `bin/suksize loop designs/ctdsm.tcl` | `build/ctdsm/loop.txt` (NTF, H(s), delay-compensated and CIFF coefficients) |
+| Jitter check | `bin/suksize jitter designs/ctdsm.tcl` | `build/ctdsm/jitter.txt` (model against the time-domain loop) |
+| Scaling | `bin/suksize scale designs/ctdsm.tcl` | `build/ctdsm/scale.txt` (scaled coefficients) |
+| Trim study | `bin/suksize trim designs/ctdsm.tcl` | `build/ctdsm/trim_study.md` |
 | Tables | `bin/suksize tables` | `build/tables/<device>_<corner>_<temp>.csv` |
 | Size | `bin/suksize size designs/ctdsm.tcl` | `build/ctdsm/ota/sizes.tcl`, `sizing.md` |
 | Schematic | `bin/suksize schematic designs/ctdsm.tcl` | `build/ctdsm/ota/ota.sch`, `ota.spice` |
@@ -31,7 +34,9 @@ The specification's limits are copies of the locked files (`signoff/*.limits.tom
 | Layout | `bin/suksize layout designs/ctdsm.tcl` | `build/ctdsm/ota/ota.mag`, `ota.gds` |
 | Sign-off | `signoff run signoff/ctdsm.toml` | `build/signoff/ctdsm/report.json`, `spec/table.md` |
 
-Every stage reads what the one before wrote, so any stage can be rerun alone. `make views` copies the generated schematic to `schematics/ota.sch` and the generated check of the Persian paper to `doc/persian_check.md`. Both are committed and compared with a fresh build by `signoff`.
+Every stage reads what the one before wrote, so any stage can be rerun alone. `make views` copies the generated schematic to `schematics/ota.sch`, the generated check of the Persian paper to `doc/persian_check.md` and the trim study to `doc/trim_study.md`. All three are committed and compared with a fresh build by `signoff`.
+
+`bin/suksize sim` runs the time-domain loop on its own and writes a bitstream, `bin/suksize spectrum` gives its SNDR, SFDR and offset, and `bin/suksize msa` runs the behavioural amplitude ladder. `doc/time_domain.md` describes the model and its figures.
 
 The loop stage also reads a loop given as NTF zeros and poles, as NTF factors or as an integrator chain's H(s). `doc/loop.md` describes the method and the design's loop.
 

@@ -26,7 +26,7 @@ H(s) = (k1 s² + k2 s + k3)/(s(s² + g)) + k0, with k1 = a1, k2 = a2 and k3 = a3
 | g | 0.0057830 | 0.0057830 | 0.00578 |
 | k0 | 0 | 0.36586 | 0.366 |
 
-The planning run's a1 and a2 are 0.001 above ours, and its a3 equals our undelayed a3 rather than the delayed one, so the plan appears to quote a3 before compensation. The scipy reference in `tests/reference/test_loop.py` recomputes the delayed coefficients from the printed NTF and agrees with the loop stage within 1e−6. The design file no longer carries the planning coefficients. The first integrator's input gain c1 stays 1 until the states are scaled for dynamic range, which is not built yet.
+The planning run's a1 and a2 are 0.001 above ours, and its a3 equals our undelayed a3 rather than the delayed one, so the plan appears to quote a3 before compensation. The scipy reference in `tests/reference/test_loop.py` recomputes the delayed coefficients from the printed NTF and agrees with the loop stage within 1e−6. The design file no longer carries the planning coefficients. The states are scaled for dynamic range in `doc/trim_study.md`, which gives the first integrator an input gain c1 = 0.636. The op-amp is still sized for c1 = 1, and the integrator cell will take the scaled gains.
 
 ## Method
 

@@ -67,8 +67,11 @@ The input offset over 6 mismatch samples at tt ranged from −1.65 mV to 1.15 mV
 
 The unity-gain bandwidth varies by a factor of 4 because the pair's gm follows 1/T at a fixed bias current and the trim code, and with it the load, falls from 7 when hot with low RC to 0 when cold with high RC. The least margin is at ss, 125 °C and 1.62 V, the corner that the requirement names, with the largest code.
 
+At commit db0e825 the trim rule changed to take the smallest capacitance that is not below the one needed, so the integrators are never left fast (`doc/trim_study.md`). Some corners then take one code more. The CI run of that commit (240 s on 2 cores) met every row, and its least UGB was 105.4 MHz at tt, 125 °C and 1.62 V. The table above was not rerun.
+
 ## Open points
 
 - The offset row is a stretch row over 6 samples. On the schematic the spread was σ = 2.3 mV, and doubling the pair's area (L from 0.35 µm to 0.5 µm) moved it little, which points at the PMOS loads rather than the pair.
+- The op-amp is sized for c1 = 1. The scaled loop needs c1 = 0.636, a first integrating capacitor 1.57 times larger, so the op-amp must be sized again for that load when the integrator cell is built.
 - The bench load is the trim code that the rule picks from the kit's R and C. The modulator's benches will pick it from a calibration, and the first integrator's real load then replaces the ideal one.
 - The bias current comes from an ideal 10 µA source in the testbenches.
