@@ -583,16 +583,20 @@ proc suksize::loop::expm {matrix} {
 
 # State transition and input integral over a hold of length h, from exp([[A B] [0 0]] h).
 proc suksize::loop::hold {model length} {
-    set order [dict get $model order]
+    return [hold_of [dict get $model A] [dict get $model B] $length]
+}
+
+proc suksize::loop::hold_of {matrix input length} {
+    set size [llength $matrix]
     set augmented {}
-    foreach row [dict get $model A] value [dict get $model B] {
+    foreach row $matrix value $input {
         lappend augmented [concat $row $value]
     }
-    lappend augmented [lrepeat [expr {$order + 1}] 0.0]
+    lappend augmented [lrepeat [expr {$size + 1}] 0.0]
     set exponential [expm [math::linearalgebra::scale_mat $length $augmented]]
     set transition {}
     set integral {}
-    for {set row 0} {$row < $order} {incr row} {
+    for {set row 0} {$row < $size} {incr row} {
         lappend transition [lrange [lindex $exponential $row] 0 end-1]
         lappend integral [lindex $exponential $row end]
     }

@@ -54,28 +54,10 @@ proc suksize::sim::augmented {model tones} {
     return $matrix
 }
 
-# exp(M h) and the integral of exp(M r) B over [0, h], B acting on the state rows only.
-proc suksize::sim::hold {matrix input length} {
-    set size [llength $matrix]
-    set extended {}
-    foreach row $matrix value $input {
-        lappend extended [concat $row $value]
-    }
-    lappend extended [lrepeat [expr {$size + 1}] 0.0]
-    set exponential [suksize::loop::expm [math::linearalgebra::scale_mat $length $extended]]
-    set transition {}
-    set integral {}
-    for {set row 0} {$row < $size} {incr row} {
-        lappend transition [lrange [lindex $exponential $row] 0 end-1]
-        lappend integral [lindex $exponential $row end]
-    }
-    return [list $transition $integral]
-}
-
 # CODE GENERATION
 
-# The step of one clock period is written out as Tcl with the model's numbers in it, because a
-# generic matrix loop in Tcl is about twenty times slower.
+# The step of one clock period is written out as Tcl with the model's numbers in it, so that a
+# clock is a few compiled expressions rather than list arithmetic.
 proc suksize::sim::product {matrix vector_names rows} {
     set terms {}
     foreach row $rows {
@@ -116,6 +98,20 @@ proc suksize::sim::series_terms {vectors rows} {
     return $terms
 }
 
+# State at one instant of the clock as expressions: E(h)·w + F(h)·qb, plus F(a)·dq for an
+# instant after the DAC edge, plus the jitter terms.
+proc suksize::sim::reading {hold edge_integral late names rows} {
+    lassign $hold transition integral
+    set terms [lmap a [product $transition $names $rows] b [vector_terms $integral qb $rows] {string cat $a + $b}]
+    if {[llength $edge_integral]} {
+        set terms [lmap term $terms c [vector_terms $edge_integral dq $rows] {string cat $term + $c}]
+    }
+    if {[llength $late]} {
+        set terms [lmap term $terms extra $late {expr {$extra eq "0.0" ? $term : "$term+$extra"}}]
+    }
+    return $terms
+}
+
 # Clock period n: sample the loop filter at nT, switch the DAC at nT + tau + dt(n), and advance
 # to (n + 1)T. The states are read for their peaks at tau/2, tau, (1 + tau)/2 and 1. With the
 # DAC step dq at time t_s, the state at time h > t_s gains F(h - t_s)·dq, and
@@ -143,11 +139,11 @@ proc suksize::sim::compile {model tones jitter_bound} {
 
     set points [list [expr {$tau / 2.0}] $tau [expr {(1.0 + $tau) / 2.0}] 1.0]
     foreach point $points {
-        lappend holds [hold $matrix $input $point]
+        lappend holds [suksize::loop::hold_of $matrix $input $point]
     }
     set after_edge [list [expr {(1.0 - $tau) / 2.0}] [expr {1.0 - $tau}]]
     foreach length $after_edge {
-        lappend edge_holds [hold $matrix $input $length]
+        lappend edge_holds [suksize::loop::hold_of $matrix $input $length]
     }
 
     # powers A^k B of the jitter series, and the same seen from the two points after the edge
@@ -209,56 +205,36 @@ proc suksize::sim::compile {model tones jitter_bound} {
     }
 
     # peaks at tau/2, tau and (1 + tau)/2
+    set readings {}
     if {$tau > 0} {
-        lassign [lindex $holds 0] transition integral
-        foreach row $state_rows a [product $transition $names $state_rows] b [vector_terms $integral qb $state_rows] {
-            append body "set r$row \[expr {abs($a+$b)}\]\n"
-            append body "if {\$r$row > \$peak$row} {set peak$row \$r$row}\n"
-        }
-        lassign [lindex $holds 1] transition integral
+        lappend readings [reading [lindex $holds 0] {} {} $names $state_rows]
         set late {}
         if {[llength $series]} {
-            set late [series_terms $series $state_rows]
+            set late [lmap term [series_terms $series $state_rows] {string cat "(\$dt < 0.0 ? ($term)*\$dq : 0.0)"}]
         }
-        foreach row $state_rows a [product $transition $names $state_rows] b [vector_terms $integral qb $state_rows] {
-            set extra ""
-            if {[llength $late]} {
-                set extra "+(\$dt < 0.0 ? ([lindex $late $row])*\$dq : 0.0)"
-            }
-            append body "set r$row \[expr {abs($a+$b$extra)}\]\n"
-            append body "if {\$r$row > \$peak$row} {set peak$row \$r$row}\n"
-        }
+        lappend readings [reading [lindex $holds 1] {} $late $names $state_rows]
     }
-    lassign [lindex $holds 2] transition integral
-    lassign [lindex $edge_holds 0] - edge_integral
     set late {}
     if {[llength $series]} {
-        set late [series_terms [lindex $seen_series 0] $state_rows]
+        set late [lmap term [series_terms [lindex $seen_series 0] $state_rows] {string cat "($term)*\$dq"}]
     }
-    foreach row $state_rows a [product $transition $names $state_rows] b [vector_terms $integral qb $state_rows] \
-            c [vector_terms $edge_integral dq $state_rows] {
-        set extra ""
-        if {[llength $late]} {
-            set extra "+([lindex $late $row])*\$dq"
+    lappend readings [reading [lindex $holds 2] [lindex $edge_holds 0 1] $late $names $state_rows]
+    foreach terms $readings {
+        foreach row $state_rows term $terms {
+            append body "set r$row \[expr {abs($term)}\]\n"
+            append body "if {\$r$row > \$peak$row} {set peak$row \$r$row}\n"
         }
-        append body "set r$row \[expr {abs($a+$b+$c$extra)}\]\n"
-        append body "if {\$r$row > \$peak$row} {set peak$row \$r$row}\n"
     }
 
     # next sampling instant
-    lassign [lindex $holds 3] transition integral
-    lassign [lindex $edge_holds 1] - edge_integral
     set late {}
     if {[llength $series]} {
-        set late [series_terms [lindex $seen_series 1] $all_rows]
+        set late [lmap term [series_terms [lindex $seen_series 1] $all_rows] {
+            expr {$term eq "0.0" ? "0.0" : "($term)*\$dq"}
+        }]
     }
-    foreach row $all_rows a [product $transition $names $all_rows] b [vector_terms $integral qb $all_rows] \
-            c [vector_terms $edge_integral dq $all_rows] {
-        set extra ""
-        if {[llength $late] && [lindex $late $row] ne "0.0"} {
-            set extra "+([lindex $late $row])*\$dq"
-        }
-        append body "set u$row \[expr {$a+$b+$c$extra}\]\n"
+    foreach row $all_rows term [reading [lindex $holds 3] [lindex $edge_holds 1 1] $late $names $all_rows] {
+        append body "set u$row \[expr {$term}\]\n"
     }
     foreach row $all_rows {
         append body "set w$row \$u$row\n"

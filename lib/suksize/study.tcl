@@ -125,10 +125,7 @@ proc suksize::study::jitter {path} {
 }
 
 proc suksize::study::jitter_main {args} {
-    if {[llength $args] != 1} {
-        suksize::fail "usage: suksize jitter FILE"
-    }
-    set path [suksize::design_file [lindex $args 0]]
+    set path [design_argument jitter $args]
     set text [jitter $path]
     set name [dict get [suksize::loop::read $path] name]
     suksize::write_file [file join [suksize::build_dir $name] jitter.txt] $text
@@ -676,15 +673,19 @@ proc suksize::study::markdown {path study} {
 
 # COMMANDS
 
+proc suksize::study::design_argument {command arguments} {
+    if {[llength $arguments] != 1} {
+        suksize::fail "usage: suksize $command FILE"
+    }
+    return [suksize::design_file [lindex $arguments 0]]
+}
+
 proc suksize::study::name_of {path} {
     return [dict get [suksize::loop::read $path] name]
 }
 
 proc suksize::study::trim_main {args} {
-    if {[llength $args] != 1} {
-        suksize::fail "usage: suksize trim FILE"
-    }
-    set path [suksize::design_file [lindex $args 0]]
+    set path [design_argument trim $args]
     set study [trim_study $path]
     set text [markdown $path $study]
     set out [file join [suksize::build_dir [name_of $path]] trim_study.md]
@@ -717,10 +718,7 @@ proc suksize::study::trim_main {args} {
 }
 
 proc suksize::study::scale_main {args} {
-    if {[llength $args] != 1} {
-        suksize::fail "usage: suksize scale FILE"
-    }
-    set path [suksize::design_file [lindex $args 0]]
+    set path [design_argument scale $args]
     set prepared [prepare $path]
     set scaling [dict get $prepared scaling]
     set lines [list [suksize::loop::line alpha_low [format %.6f [dict get $prepared run_low alpha]]] \
@@ -740,10 +738,7 @@ proc suksize::study::scale_main {args} {
 }
 
 proc suksize::study::msa_main {args} {
-    if {[llength $args] != 1} {
-        suksize::fail "usage: suksize msa FILE"
-    }
-    set path [suksize::design_file [lindex $args 0]]
+    set path [design_argument msa $args]
     set prepared [prepare $path]
     set scaling [dict get $prepared scaling]
     lassign [msa [list [namespace current]::try_amplitude [dict get $prepared result] [dict get $prepared osr] \

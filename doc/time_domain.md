@@ -11,7 +11,7 @@ Time is normalised to Ts = 15.625 ns and full scale is a sine of amplitude 1 (0.
 - The DAC holds v(n−1) until n + τ + ΔT(n) and v(n) after it, with τ = 0.5. ΔT(n) is Gaussian from Tcl's seeded generator (Box-Muller), and the same seed gives the same sequence at every σ.
 - Every integrator gain can be multiplied by α, the ratio of nominal to actual RC. A finite op-amp gain A makes each integrator leaky, with a leak equal to the sum of its input weights over A.
 
-The states and the input tones (each a sine and cosine pair) are integrated exactly through the matrix exponential. The period maps for τ/2, τ, (1 + τ)/2 and 1 are computed once, and the step of one clock is written out as Tcl with the model's numbers in it, because a generic matrix loop in Tcl is much slower. A jittered edge adds F(a − ΔT) = F(a) + E(a)·Q(−ΔT) to the DAC's effect, where Q is the series of A^k·B·h^(k+1)/(k+1)!. The series is cut when its last term is below 1e−17 of the first at the largest shift allowed, which is half the time to the nearer sampling instant (0.25 Ts). A larger shift is refused rather than clipped. The peaks of the states are read at the four instants of each clock.
+The states and the input tones (each a sine and cosine pair) are integrated exactly through the matrix exponential. The period maps for τ/2, τ, (1 + τ)/2 and 1 are computed once, and the step of one clock is written out as Tcl with the model's numbers in it, so that a clock is a few compiled expressions rather than list arithmetic. A jittered edge adds F(a − ΔT) = F(a) + E(a)·Q(−ΔT) to the DAC's effect, where Q is the series of A^k·B·h^(k+1)/(k+1)!. The series is cut when its last term is below 1e−17 of the first at the largest shift allowed, which is half the time to the nearer sampling instant (0.25 Ts). A larger shift is refused rather than clipped. The peaks of the states are read at the four instants of each clock.
 
 ## Commands
 
