@@ -43,7 +43,7 @@ proc suksize::trim::drawn {bank code} {
 }
 
 # Code for a measured R*C product relative to nominal: the smallest capacitance that is at
-# least the one needed. Integrators left fast lose stability within about 12 %, while slow ones
+# least the one needed. Integrators left fast drive the states toward overload, while slow ones
 # only lose some SQNR, so the rule never rounds toward fast.
 proc suksize::trim::code {bank ratio} {
     variable code_tolerance
