@@ -554,8 +554,7 @@ proc suksize::loop::ct_model {zeros form} {
     return [dict create A $matrix B $input gains $gains order $order]
 }
 
-proc suksize::loop::expm {matrix} {
-    set size [llength $matrix]
+proc suksize::loop::row_norm {matrix} {
     set norm 0.0
     foreach row $matrix {
         set sum 0.0
@@ -564,6 +563,12 @@ proc suksize::loop::expm {matrix} {
         }
         set norm [expr {max($norm, $sum)}]
     }
+    return $norm
+}
+
+proc suksize::loop::expm {matrix} {
+    set size [llength $matrix]
+    set norm [row_norm $matrix]
     set squarings 0
     if {$norm > 0.5} {
         set squarings [expr {int(ceil(log($norm) / log(2.0))) + 1}]

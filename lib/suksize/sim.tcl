@@ -149,14 +149,7 @@ proc suksize::sim::compile {model tones jitter_bound} {
     # powers A^k B of the jitter series, and the same seen from the two points after the edge
     set series {}
     if {$jitter_bound > 0} {
-        set norm 0.0
-        foreach row $matrix {
-            set sum 0.0
-            foreach value $row {
-                set sum [expr {$sum + abs($value)}]
-            }
-            set norm [expr {max($norm, $sum)}]
-        }
+        set norm [suksize::loop::row_norm $matrix]
         set count 1
         set term 1.0
         while {$term > $series_floor} {
