@@ -63,14 +63,17 @@ proc suksize::study::jitter_predicted {sigma2_dv sigma osr} {
     return [expr {$sigma2_dv * $sigma * $sigma / $osr}]
 }
 
-# The measured jitter noise is counted over the noise bins and scaled to the whole band,
-# because the prediction covers it and the noise is white.
+# White noise counted over the noise bins, scaled to the whole band that the prediction covers
+proc suksize::study::band_noise {figures power} {
+    return [expr {$power * [dict get $figures edge] / double([dict get $figures noise_bins])}]
+}
+
 proc suksize::study::jitter_measured {clean jittered} {
     set extra [expr {[dict get $jittered noise] - [dict get $clean noise]}]
     if {$extra <= 0} {
         suksize::fail "the jittered run has no more in-band noise than the clean one, so the jitter noise is undecided"
     }
-    return [expr {$extra * [dict get $clean edge] / double([dict get $clean noise_bins])}]
+    return [band_noise $clean $extra]
 }
 
 # Verdict of one level: the difference in dB, or an error when the test cannot decide or fails.
@@ -103,7 +106,7 @@ proc suksize::study::jitter {path} {
     set fs [suksize::design::value $design {loop fs}]
     set clean [simulate $result $jitter_record]
     set clean_spectrum [spectrum_of $clean $osr]
-    set quantization [expr {[dict get $clean_spectrum noise] * [dict get $clean_spectrum edge] / double([dict get $clean_spectrum noise_bins])}]
+    set quantization [band_noise $clean_spectrum [dict get $clean_spectrum noise]]
     set lines [list [suksize::loop::line samples [dict get $jitter_record samples]] \
         [suksize::loop::line quantization_noise_dbfs [format %.3f [suksize::spectrum::dbfs $quantization]]] \
         [suksize::loop::line sigma2_dv [format %.6f [dict get $clean sigma2_dv]]]]
