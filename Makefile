@@ -54,6 +54,12 @@ $(OTA)/ota.gds: $(OTA)/sizes.tcl
 signoff: loop persian trim schematic benches layout
 	signoff run signoff/$(NAME).toml
 
+# Transient cost benchmark, kept out of test because it runs for many minutes
+.PHONY: cost
+cost: schematic layout $(OTA)/ota_merged.spice
+	signoff extract signoff/$(NAME).toml ota
+	$(SUKSIZE) cost $(DESIGN)
+
 # Committed views, rebuilt from the flow's output
 views: schematic persian trim
 	cp $(OTA)/ota.sch schematics/ota.sch
