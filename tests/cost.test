@@ -57,6 +57,12 @@ test deck-steps "each step control writes its own tran line" -body {
     }
 } -result {{{tran 50p 2u 0 50p}} {{tran 200p 2u 0 200p}} {{tran 0.5n 2u}}}
 
+test deck-options "every step control states the same simulator options" -body {
+    lsort -unique [lmap step {limit50 limit200 te} {
+        lines_matching [suksize::cost::deck $setup $netlist $step 1] {^\.option }
+    }]
+} -result {{{.option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14 trtol=7}}}
+
 test deck-extremes "every integrator output has its extremes printed and written" -body {
     set deck [suksize::cost::deck $setup $netlist te 1]
     list [llength [lines_matching $deck {^echo "x[123][pn]_(max|min) = }]] \

@@ -31,10 +31,13 @@ namespace eval suksize::cost {
 
     # Without a loop around them, the second integrator gathers a slow offset and the third
     # turns it into a ramp that reaches a rail within 2 us. A resistor of this many times
-    # r_next across each of their capacitors holds both near VCM. Its pole lies far below the
-    # clock, so the stages still integrate each word of the pattern.
-    variable leak_ratio 4.0
+    # r_next across each of their capacitors holds both near VCM. Its pole lies near 2 MHz,
+    # well below the clock, so the stages still integrate each word of the pattern.
+    variable leak_ratio 2.0
     variable outputs {x1p x1n x2p x2n x3p x3n}
+
+    # ngspice's defaults, written out so that every run states them
+    variable options "method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14 trtol=7"
 }
 
 # NETLISTS
@@ -113,8 +116,8 @@ proc suksize::cost::count {path} {
 
 # STIMULUS
 
-# Words of the Thue-Morse sequence with a pseudo-random sign each. Every word has no net
-# first, second or third moment, so three ideal integrators return to where they started at
+# Words of the Thue-Morse sequence with a pseudo-random sign each. The sum, first and second
+# moments of every word are zero, so three ideal integrators return to where they started at
 # each word boundary, and a random sequence of words keeps every state inside its swing.
 proc suksize::cost::pattern {clocks} {
     variable seed
@@ -140,7 +143,7 @@ proc suksize::cost::pwl {bits period low high} {
         set next [expr {$bit > 0 ? $high : $low}]
         if {$next != $level} {
             set time [expr {$index * $period}]
-            lappend points [format %.6g $time] $level [format %.6g [expr {$time + $edge}]] $next
+            lappend points [format %.10g $time] $level [format %.10g [expr {$time + $edge}]] $next
             set level $next
         }
     }
@@ -194,6 +197,7 @@ proc suksize::cost::deck {setup netlist step span} {
     variable outputs
     variable tone_amplitude
     variable leak_ratio
+    variable options
     check_step $step
     set span [check_span $span]
     if {![file readable $netlist]} {
@@ -258,7 +262,7 @@ proc suksize::cost::deck {setup netlist step span} {
 
     # Every integrator starts empty: inputs and outputs are held at VCM for the operating
     # point and released at time zero.
-    lappend lines "" ".ic [join $ics]"
+    lappend lines "" ".ic [join $ics]" ".option $options"
 
     set arguments [string map [list SPAN [format %gu $span]] [dict get $steps $step args]]
     lappend lines "" ".control" "tran $arguments" "let points = length(time)" {echo "points = $&points"}
