@@ -172,4 +172,18 @@ test waves-missing "a missing waveform file is refused" -body {
     waves none
 } -returnCodes error -match glob -result {*cannot read*}
 
+# RUNS
+
+test run-short "a short run on the schematic prints its figures and writes the six outputs" -body {
+    set dir build/test/cost/short
+    set figures [suksize::cost::run $dir [suksize::cost::deck $setup build/ctdsm/ota/ota.spice te 0.05]]
+    set waves [suksize::cost::read_waves $dir/outputs.txt]
+    list [expr {[dict get $figures points] > 10}] [expr {[dict get $figures seconds] > 0}] \
+        [expr {abs([dict get $figures span_us] - 0.05) < 1e-9}] [dict keys $waves]
+} -result {1 1 1 {time v(x1p) v(x1n) v(x2p) v(x2n) v(x3p) v(x3n)}}
+
+test run-bad-model "a run whose op-amp has no model fails" -body {
+    suksize::cost::run build/test/cost/nokit [suksize::cost::deck $setup tests/cases/cost_ota_nokit.spice te 0.05]
+} -returnCodes error -match glob -result {ngspice *}
+
 cleanupTests

@@ -22,7 +22,7 @@ namespace eval suksize::cost {
     variable comparisons {{schematic limit200 te} {merged limit200 te}}
 
     variable max_span 10.0 ;# us
-    variable timeout 900   ;# s, a run that takes longer fails
+    variable timeout 600   ;# s, a run that takes longer fails
     variable seed 7
     variable word {1 -1 -1 1 -1 1 1 -1}
     variable edge 50e-12
@@ -211,7 +211,7 @@ proc suksize::cost::deck {setup netlist step span} {
     set bits [pattern $clocks]
     set tone [expr {$fs / (2.0 * [dict get $setup osr])}]
 
-    set lines [list [format "* three active-RC integrators around the op-amp, %g us, %g MHz clock, %s step" \
+    set lines [list [format "* three active-RC integrators around the op-amp, %g us, %g MHz clock, %s" \
         $span [expr {$fs / 1e6}] [dict get $steps $step text]]]
     lappend lines [suksize::spice::models $process $res $cap] ".temp $temp" \
         ".include [file normalize $netlist]" ""
@@ -491,7 +491,6 @@ proc suksize::cost::swing {figures vcm} {
 
 proc suksize::cost::report {setup rows differences machine loads commit} {
     variable steps
-    variable plan
     lassign [dict get $setup corner] process temp vdd res cap
     set vcm [expr {([dict get $setup vrefp] + [dict get $setup vrefn]) / 2.0}]
     set lines [list "# Transient cost of three integrators" ""]
