@@ -28,7 +28,9 @@ scaling {
 }
 
 # NETWORK AROUND THE FIRST INTEGRATOR
+# VCM, VREFP and VREFN come from the reference block's ladder, so VCM stays 0.8 V at every supply.
 network {
+    vcm 0.8
     vrefp 1.2
     vrefn 0.4
     r_in 50e3
@@ -42,6 +44,7 @@ network {
 }
 
 # FIRST OP-AMP
+# The bias input is held to 10 uA within 30 %, and every current of the op-amp follows it.
 ota ota {
     ugb_min 96e6
     pm_min 55
@@ -57,4 +60,5 @@ ota ota {
     verify_processes {{tt nom nom} {ss low low} {ff high high}}
     verify_temps {-40 125}
     verify_vdds {1.62 1.98}
+    verify_ibias {7e-6 10e-6 13e-6}
 }

@@ -1,5 +1,9 @@
 namespace eval suksize::benches {
-    variable names {ota_ac ota_noise ota_op}
+    variable names {ota_ac ota_noise ota_op ota_slew}
+
+    # Slew bench: an inverting stage of gain -1 around VCM, stepped by step_v a side at 20 ns
+    # and back at 70 ns. Each output's slope is read between 20 % and 80 % of its own settled step.
+    variable slew {step_v 0.4 r_feedback 50e3 rise 50e-12 at 20e-9 back 70e-9 stop 120e-9}
 }
 
 # LOAD OF THE FIRST OP-AMP
@@ -24,7 +28,8 @@ proc suksize::benches::ota_load {design} {
 
 proc suksize::benches::setup {design} {
     return [dict create load [ota_load $design] bank [suksize::trim::bank $design] \
-        ibias [suksize::design::value $design {ota ota ibias}]]
+        ibias [suksize::design::value $design {ota ota ibias}] \
+        vcm [suksize::design::value $design {network vcm}]]
 }
 
 # DECKS
@@ -32,15 +37,16 @@ proc suksize::benches::setup {design} {
 proc suksize::benches::fixture {setup} {
     set load [dict get $setup load]
     set map [list @CL@ [format %.4g [dict get $load c_load]] @RL@ [format %.4g [dict get $load r_load]] \
-        @IB@ [format %.4g [dict get $setup ibias]]]
+        @IB@ [format %.4g [dict get $setup ibias]] @VCM@ [format %.4g [dict get $setup vcm]]]
     return [string map $map {
+.param ibias=@IB@
 VDD vdd 0 {vdd}
-VCM vcm 0 {vdd/2}
-IB vdd ibn @IB@
+VCM vcm 0 @VCM@
+IB vdd ibn {ibias}
 XDUT vdd 0 inp inn outp outn vcm ibn ota
 
-* start the operating point at mid-supply; without it a cold fast corner can settle railed
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(fa)={vdd/2} v(fb)={vdd/2}
+* start the operating point at VCM; without it a cold fast corner can settle railed
+.nodeset v(outp)=@VCM@ v(outn)=@VCM@ v(fa)=@VCM@ v(fb)=@VCM@
 
 * 1 Tohm from every node to ground keeps gmin stepping away from the resistor models' overflow
 .option rshunt=1e12
@@ -62,8 +68,84 @@ CLB outn vcm @CL@
 }]
 }
 
+proc suksize::benches::slew_fixture {setup} {
+    variable slew
+    set load [dict get $setup load]
+    set vcm [dict get $setup vcm]
+    set step [dict get $slew step_v]
+    set width [expr {[dict get $slew back] - [dict get $slew at]}]
+    set map [list @CL@ [format %.4g [dict get $load c_load]] @RL@ [format %.4g [dict get $load r_load]] \
+        @IB@ [format %.4g [dict get $setup ibias]] @VCM@ [format %.4g $vcm] \
+        @RF@ [format %.4g [dict get $slew r_feedback]] @HIGH@ [format %.4g [expr {$vcm + $step}]] \
+        @LOW@ [format %.4g [expr {$vcm - $step}]] @AT@ [format %.4g [dict get $slew at]] \
+        @EDGE@ [format %.4g [dict get $slew rise]] @WIDTH@ [format %.4g $width]]
+    return [string map $map {
+.param ibias=@IB@
+VDD vdd 0 {vdd}
+VCM vcm 0 @VCM@
+IB vdd ibn {ibias}
+XDUT vdd 0 inp inn outp outn vcm ibn ota
+.nodeset v(outp)=@VCM@ v(outn)=@VCM@
+.option rshunt=1e12
+
+* inverting stage of gain -1; OUTN returns to INP and OUTP to INN
+RFA outp inn @RF@ noisy=0
+RFB outn inp @RF@ noisy=0
+RSA sp inp @RF@ noisy=0
+RSB sn inn @RF@ noisy=0
+VSP sp 0 pulse(@VCM@ @HIGH@ @AT@ @EDGE@ @EDGE@ @WIDTH@ 1)
+VSN sn 0 pulse(@VCM@ @LOW@ @AT@ @EDGE@ @EDGE@ @WIDTH@ 1)
+
+* first integrator load, set to the corner's trim code below
+RLA outp vcm @RL@ noisy=0
+RLB outn vcm @RL@ noisy=0
+CLA outp vcm @CL@
+CLB outn vcm @CL@
+}]
+}
+
+# Slope of one output edge between 20 % and 80 % of its settled step, in V/us
+proc suksize::benches::slew_edge {name node direction from before after} {
+    set lines [list \
+        "meas tran ${name}_v0 find v($node) at=$before" \
+        "meas tran ${name}_v1 find v($node) at=$after" \
+        "let ${name}_low = ${name}_v0+0.2*(${name}_v1-${name}_v0)" \
+        "let ${name}_high = ${name}_v0+0.8*(${name}_v1-${name}_v0)" \
+        "meas tran ${name}_t0 when v($node)=\$&${name}_low $direction=1 td=$from" \
+        "meas tran ${name}_t1 when v($node)=\$&${name}_high $direction=1 td=$from" \
+        "let ${name}_sr = abs(0.6*(${name}_v1-${name}_v0)/(${name}_t1-${name}_t0))/1e6" \
+        "let ${name}_step = abs(${name}_v1-${name}_v0)"]
+    return [join $lines \n]
+}
+
+proc suksize::benches::slew_control {} {
+    variable slew
+    set at [dict get $slew at]
+    set back [dict get $slew back]
+    set stop [dict get $slew stop]
+    set before [format %.4g [expr {$at - 1e-9}]]
+    set settled [format %.4g [expr {$back - 2e-9}]]
+    set end [format %.4g [expr {$stop - 2e-9}]]
+    set lines [list [format "tran 20p %.4g" $stop]]
+    foreach {name node direction from v0 v1} [list \
+            p_up outp rise $at $before $settled  n_down outn fall $at $before $settled \
+            p_down outp fall $back $settled $end  n_up outn rise $back $settled $end] {
+        lappend lines [slew_edge $name $node $direction [format %.4g $from] $v0 $v1]
+    }
+    lappend lines \
+        "let sr_rise_v_us = min(p_up_sr, n_up_sr)" \
+        "let sr_fall_v_us = min(p_down_sr, n_down_sr)" \
+        "let sr_v_us = min(sr_rise_v_us, sr_fall_v_us)" \
+        "let step_v = min(min(p_up_step, n_down_step), min(p_down_step, n_up_step))" \
+        {echo "sr_rise_v_us = $&sr_rise_v_us"} \
+        {echo "sr_fall_v_us = $&sr_fall_v_us"} \
+        {echo "sr_v_us = $&sr_v_us"} \
+        {echo "step_v = $&step_v"}
+    return [join $lines \n]\n
+}
+
 proc suksize::benches::deck {name setup} {
-    set body [fixture $setup]
+    set body [expr {$name eq "ota_slew" ? [slew_fixture $setup] : [fixture $setup]}]
     append body [suksize::trim::bench_devices [dict get $setup bank]]
     set trim [suksize::trim::bench_control [dict get $setup bank] [dict get $setup load r_load] \
         {c_load cla c_load clb r_load rla r_load rlb}]
@@ -105,6 +187,10 @@ echo "vocm_mv = $&vocm_mv"
 echo "vos_mv = $&vos_mv"
 }
         }
+        ota_slew {
+            set title "* ota slew rate on a large step with the integrator load"
+            set control [slew_control]
+        }
         default {
             suksize::fail "unknown bench $name"
         }
@@ -114,10 +200,15 @@ echo "vos_mv = $&vos_mv"
 
 # The same deck with models, temperature, supply and netlist, for runs of our own.
 proc suksize::benches::standalone {body corner netlist} {
-    lassign $corner process temp vdd res cap
+    lassign $corner process temp vdd res cap ibias
     if {$res eq ""} {
         set res nom
         set cap nom
+    }
+    if {$ibias ne ""} {
+        if {![regsub {\n\.param ibias=[^\n]*} $body "\n.param ibias=$ibias" body]} {
+            suksize::fail "deck has no .param ibias line to set"
+        }
     }
     set lines [split $body \n]
     set head [list [lindex $lines 0] \
