@@ -157,6 +157,39 @@ test targets-text "a target that is not a number is refused" -body {
     suksize::size::targets [suksize::design::read [scratch text.tcl [design_text {"ugb_min 96e6" "ugb_min fast"}]]]
 } -returnCodes error -match glob -result {*ugb_min*not a number*}
 
+test targets-bias-range "bias currents that leave out the nominal one are refused" -body {
+    suksize::size::targets [suksize::design::read [scratch bias.tcl [design_text {"verify_ibias {7e-6 10e-6 13e-6}" "verify_ibias {11e-6 13e-6}"}]]]
+} -returnCodes error -match glob -result {*do not hold the nominal*}
+
+test targets-bias-negative "a bias current that is not positive is refused" -body {
+    suksize::size::targets [suksize::design::read [scratch bias_negative.tcl [design_text {"verify_ibias {7e-6 10e-6 13e-6}" "verify_ibias {-7e-6 10e-6 13e-6}"}]]]
+} -returnCodes error -match glob -result {*must be positive*}
+
+test targets-bias-missing "a design without bias currents to verify is refused" -body {
+    suksize::size::targets [suksize::design::read [scratch bias_missing.tcl [design_text {"verify_ibias {7e-6 10e-6 13e-6}" ""}]]]
+} -returnCodes error -match glob -result {*lacks verify_ibias*}
+
+test targets-bias-ends "the bias ends are the least and greatest in either order" -body {
+    set a [suksize::size::targets [suksize::design::read [scratch bias_a.tcl [design_text {"verify_ibias {7e-6 10e-6 13e-6}" "verify_ibias {13e-6 10e-6 7e-6}"}]]]]
+    set b [suksize::size::targets [suksize::design::read [scratch bias_b.tcl [design_text {"verify_ibias {7e-6 10e-6 13e-6}" "verify_ibias {10e-6 7e-6 13e-6}"}]]]]
+    list [dict get $a ibias_low] [dict get $a ibias_high] [dict get $b ibias_low] [dict get $b ibias_high]
+} -result {7e-6 13e-6 7e-6 13e-6}
+
+test split-bias-limit "the bias mirror splits at its own limit and keeps its ratios" -body {
+    set sizes {MB {kind nfet w 52.6 l 0.5 m 2} M0 {kind nfet w 52.6 l 0.5 m 12} M9 {kind nfet w 52.6 l 0.5 m 2}
+        M1A {kind nfet w 12 l 0.5 m 4} M1B {kind nfet w 12 l 0.5 m 4} MD1 {kind nfet w 12 l 0.5 m 4}
+        M3A {kind pfet w 4 l 0.35 m 2} M3B {kind pfet w 4 l 0.35 m 2} M5A {kind pfet w 4 l 0.35 m 6}
+        M5B {kind pfet w 4 l 0.35 m 6} M6A {kind nfet w 1 l 0.5 m 9} M6B {kind nfet w 1 l 0.5 m 9}
+        M13 {kind nfet w 1 l 0.5 m 1} M7 {kind nfet w 4 l 0.5 m 2} M8 {kind nfet w 4 l 0.5 m 2}
+        M10 {kind pfet w 2 l 0.5 m 2} M11 {kind pfet w 2 l 0.5 m 2} M12 {kind pfet w 2 l 0.5 m 2}}
+    set split [suksize::size::split_units $sizes 5 12]
+    lmap device {MB M0 M9 M1A MD1} {list [dict get $split $device w] [dict get $split $device m]}
+} -result {{10.52 10} {10.52 60} {10.52 10} {4.00 12} {4.00 12}}
+
+test corner-name-bias "a corner with a bias current names it in uA" -body {
+    suksize::size::corner_name {ss 125 1.62 low low 7e-6}
+} -result {ss, 125 C, 1.62 V, res low, cap low, 7 uA}
+
 # SIZING FROM THE TABLES
 
 test size-impossible-ugb "a unity-gain bandwidth of 5 GHz is refused and nothing is written" -constraints tables -body {

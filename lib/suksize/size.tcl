@@ -9,7 +9,7 @@ namespace eval suksize::size {
         pole_ratio 1.0  cc_ratio 1.0  ugb_margin 1.3
         first_gain 250  sense_ratio 6  zero_factor 2  zero_factor_max 2.5
         wiring_stage1 50e-15  wiring_output 80e-15
-        w_unit_max 5  w_total_max 2000  bias_units 2  cmfb_units 2
+        w_unit_max 5  w_bias_max 12  w_total_max 2000  bias_units 2  cmfb_units 2
         iterations 8
     }
     variable mim_density 2e-15
@@ -27,16 +27,21 @@ proc suksize::size::grid {value {step 0.01}} {
 }
 
 # Split every unit wider than the limit into equal fingers, keeping each mirror group's ratios.
-proc suksize::size::split_units {sizes limit} {
+# The bias mirror has its own, wider limit, because its units are many and carry no signal.
+proc suksize::size::split_units {sizes limit {bias_limit ""}} {
+    if {$bias_limit eq ""} {
+        set bias_limit $limit
+    }
     set groups {{MB M0 M9} {M1A M1B MD1} {M3A M3B M5A M5B} {M6A M6B M13} {M7 M8} {M10 M11 M12}}
     foreach group $groups {
+        set limit_here [expr {$group eq {MB M0 M9} ? $bias_limit : $limit}]
         set width [dict get $sizes [lindex $group 0] w]
-        set fingers [expr {int(ceil($width / $limit - 1e-9))}]
+        set fingers [expr {int(ceil(double($width) / $limit_here - 1e-9))}]
         if {$fingers <= 1} {
             continue
         }
         foreach device $group {
-            dict set sizes $device w [grid [expr {$width / $fingers}]]
+            dict set sizes $device w [grid [expr {double($width) / $fingers}]]
             dict set sizes $device m [expr {[dict get $sizes $device m] * $fingers}]
         }
     }
@@ -44,10 +49,13 @@ proc suksize::size::split_units {sizes limit} {
 }
 
 proc suksize::size::corner_name {corner} {
-    lassign $corner process temp vdd res cap
+    lassign $corner process temp vdd res cap ibias
     set name "$process, $temp C, $vdd V"
     if {$res ne ""} {
         append name ", res $res, cap $cap"
+    }
+    if {$ibias ne ""} {
+        append name [format ", %g uA" [expr {$ibias * 1e6}]]
     }
     return $name
 }
@@ -166,11 +174,11 @@ proc suksize::size::source_node {table device sizes current vcm corner what} {
 }
 
 # Node voltages of the op-amp at one corner from the tables, and each device's Vds and Vdsat.
-proc suksize::size::table_margins {sizes currents corner} {
+proc suksize::size::table_margins {sizes currents corner vcm} {
     lassign $corner process temp vdd
     set n [handle nfet_01v8 $corner]
     set p [handle pfet_01v8 $corner]
-    set vcm [expr {$vdd / 2.0}]
+    set vcm [suksize::number $vcm "VCM"]
     set margins [dict create]
 
     # bias diode and mirrors
@@ -345,7 +353,7 @@ proc suksize::size::targets {design} {
     }
     dict set targets pair_gm_id_corner [dict get $spec pair_gm_id_corner]
     dict set targets check_corners [dict get $spec check_corners]
-    foreach key {verify_processes verify_temps verify_vdds} {
+    foreach key {verify_processes verify_temps verify_vdds verify_ibias} {
         if {![dict exists $spec $key] || [llength [dict get $spec $key]] == 0} {
             suksize::fail "ota section lacks $key"
         }
@@ -360,6 +368,21 @@ proc suksize::size::targets {design} {
     foreach value [concat [dict get $targets verify_temps] [dict get $targets verify_vdds]] {
         suksize::number $value "verify temperature or supply"
     }
+    foreach value [dict get $targets verify_ibias] {
+        if {[suksize::number $value "verify bias current"] <= 0} {
+            suksize::fail "verify bias current must be positive, not $value"
+        }
+    }
+    set ibias [dict get $targets ibias]
+    set low [tcl::mathfunc::min {*}[dict get $targets verify_ibias]]
+    set high [tcl::mathfunc::max {*}[dict get $targets verify_ibias]]
+    if {$low > $ibias || $high < $ibias} {
+        suksize::fail "verify bias currents [dict get $targets verify_ibias] do not hold the nominal $ibias"
+    }
+    dict set targets ibias_low $low
+    dict set targets ibias_high $high
+    dict set targets vcm [suksize::design::value $design {network vcm}]
+    dict set targets cap_high [suksize::design::value $design {network cap_high}]
     dict set targets settings [settings $spec]
     return $targets
 }
@@ -497,7 +520,7 @@ proc suksize::size::first_cut {targets load omega pole_ratio} {
         dict set sizes $device [mim_size $c_comp]
     }
 
-    set sizes [split_units $sizes $w_max]
+    set sizes [split_units $sizes $w_max [dict get $s w_bias_max]]
     dict set sizes MD1 m [suksize::layout::quad_dummies $sizes]
     return [dict create sizes $sizes currents [currents_of $sizes $ibias]]
 }
@@ -514,11 +537,11 @@ proc suksize::size::candidate_netlist {sizes allowance} {
     return [regsub {\.ends[^\n]*\n?$} $text $extra]
 }
 
-proc suksize::size::simulate {netlist setup corners dir} {
+proc suksize::size::simulate {netlist setup corners dir {benches {ota_ac ota_noise ota_op}}} {
     set runs {}
     foreach corner $corners {
         set tag [join $corner _]
-        foreach bench {ota_ac ota_noise ota_op} {
+        foreach bench $benches {
             set run_dir [file join $dir $tag $bench]
             suksize::spice::prepare $run_dir [suksize::benches::standalone [suksize::benches::deck $bench $setup] $corner $netlist]
             lappend runs [list $tag/$bench $run_dir]
@@ -529,10 +552,12 @@ proc suksize::size::simulate {netlist setup corners dir} {
     foreach corner $corners {
         set tag [join $corner _]
         set figures [dict create]
-        foreach bench {ota_ac ota_noise ota_op} {
+        set names {}
+        foreach bench $benches {
             set figures [dict merge $figures [suksize::figures [dict get $logs $tag/$bench]]]
+            lappend names {*}[dict get {ota_ac {gain_db ugb_mhz pm_deg} ota_noise vn_nv ota_op i_supply_ua ota_slew sr_v_us} $bench]
         }
-        foreach name {gain_db ugb_mhz pm_deg vn_nv i_supply_ua} {
+        foreach name $names {
             if {![dict exists $figures $name]} {
                 suksize::fail "bench run at [corner_name $corner] printed no $name (see [file join $dir $tag])"
             }
@@ -546,7 +571,10 @@ proc suksize::size::simulate {netlist setup corners dir} {
 proc suksize::size::worst {results} {
     set worst [dict create]
     dict for {corner figures} $results {
-        foreach {name sense} {gain_db min ugb_mhz min pm_deg min vn_nv max i_supply_ua max} {
+        foreach {name sense} {gain_db min ugb_mhz min pm_deg min vn_nv max i_supply_ua max sr_v_us min} {
+            if {![dict exists $figures $name]} {
+                continue
+            }
             set value [dict get $figures $name]
             if {![dict exists $worst $name]
                     || ($sense eq "min" && $value < [lindex [dict get $worst $name] 0])
@@ -558,13 +586,15 @@ proc suksize::size::worst {results} {
     return $worst
 }
 
-proc suksize::size::verify_corners {targets} {
+proc suksize::size::verify_corners {targets biases} {
     set corners {}
     foreach process [dict get $targets verify_processes] {
         foreach temp [dict get $targets verify_temps] {
             foreach vdd [dict get $targets verify_vdds] {
-                lassign $process name res cap
-                lappend corners [list $name $temp $vdd $res $cap]
+                foreach ibias $biases {
+                    lassign $process name res cap
+                    lappend corners [list $name $temp $vdd $res $cap $ibias]
+                }
             }
         }
     }
@@ -577,7 +607,7 @@ proc suksize::size::size_ota {design work} {
     set load [dict get $setup load]
     set s [dict get $targets settings]
     set corner [dict get $targets sizing_corner]
-    set corners [verify_corners $targets]
+    set corners [verify_corners $targets [list [dict get $targets ibias]]]
     set allowance [list [dict get $s wiring_stage1] [dict get $s wiring_output]]
     set ugb_min [dict get $targets ugb_min]
     set pm_min [dict get $targets pm_min]
@@ -598,9 +628,11 @@ proc suksize::size::size_ota {design work} {
         lassign [dict get $worst ugb_mhz] ugb ugb_corner
         lassign [dict get $worst pm_deg] pm pm_corner
         set ugb [expr {$ugb * 1e6}]
-        lappend history [list $attempt $margin $pole_ratio $zero_factor $ugb $pm [lindex [dict get $worst gain_db] 0]]
-        puts stderr [format "size: attempt %d  least UGB %.1f MHz (%s)  least PM %.1f deg (%s)" \
-            $attempt [expr {$ugb / 1e6}] [corner_name $ugb_corner] $pm [corner_name $pm_corner]]
+        lappend history [list $attempt $margin $pole_ratio $zero_factor $ugb $pm [lindex [dict get $worst gain_db] 0] \
+            [lindex [dict get $worst i_supply_ua] 0]]
+        puts stderr [format "size: attempt %d  least UGB %.1f MHz (%s)  least PM %.1f deg (%s)  most current %.0f uA" \
+            $attempt [expr {$ugb / 1e6}] [corner_name $ugb_corner] $pm [corner_name $pm_corner] \
+            [lindex [dict get $worst i_supply_ua] 0]]
         set short_ugb [expr {$ugb < 1.05 * $ugb_min}]
         set short_pm [expr {$pm < $pm_min + 3}]
         if {!$short_ugb && !$short_pm} {
@@ -618,7 +650,8 @@ proc suksize::size::size_ota {design work} {
     }
     if {$short_ugb || $short_pm} {
         suksize::fail [format "op-amp misses UGB %.0f MHz or PM %.0f deg after %d attempts (least %.1f MHz at %s, %.1f deg at %s)" \
-            [expr {$ugb_min / 1e6}] $pm_min [llength $history] [expr {$ugb / 1e6}] [corner_name $ugb_corner] $pm [corner_name $pm_corner]]
+            [expr {$ugb_min / 1e6}] $pm_min [llength $history] [expr {$ugb / 1e6}] [corner_name $ugb_corner] \
+            $pm [corner_name $pm_corner]]
     }
     lassign [dict get $worst gain_db] gain where
     if {$gain < [dict get $targets gain_min]} {
@@ -633,20 +666,26 @@ proc suksize::size::size_ota {design work} {
         suksize::fail [format "op-amp draws %.0f uA at %s, above %.0f uA" $current [corner_name $where] [expr {[dict get $targets current_max] * 1e6}]]
     }
 
-    # saturation at every corner from the tables
+    # saturation at every corner and both ends of the bias from the tables
     set sizes [dict get $cut sizes]
-    set corners [concat [list $corner] [dict get $targets check_corners]]
     set saturation [dict create]
-    foreach check $corners {
-        set margins [table_margins $sizes [dict get $cut currents] $check]
-        set failing [check_margins $margins [dict get $targets sat_margin]]
-        if {[llength $failing] > 0} {
-            lassign [lindex $failing 0] device value
-            suksize::fail [format "%s leaves saturation at %s: Vds - Vdsat = %.0f mV, below %.0f mV" \
-                $device [corner_name $check] [expr {$value * 1e3}] [expr {[dict get $targets sat_margin] * 1e3}]]
+    foreach check [concat [list $corner] [dict get $targets check_corners]] {
+        foreach ibias [list [dict get $targets ibias_low] [dict get $targets ibias_high]] {
+            set at [list {*}[lrange $check 0 2] {} {} $ibias]
+            set margins [table_margins $sizes [currents_of $sizes $ibias] $at [dict get $targets vcm]]
+            set failing [check_margins $margins [dict get $targets sat_margin]]
+            if {[llength $failing] > 0} {
+                lassign [lindex $failing 0] device value
+                suksize::fail [format "%s leaves saturation at %s: Vds - Vdsat = %.0f mV, below %.0f mV" \
+                    $device [corner_name $at] [expr {$value * 1e3}] [expr {[dict get $targets sat_margin] * 1e3}]]
+            }
+            dict set saturation $at $margins
         }
-        dict set saturation $check $margins
     }
+    # The bias ends and the slew rate are simulated once for the report; they do not steer the sizing.
+    set spread [verify_corners $targets [dict get $targets verify_ibias]]
+    set results [simulate $netlist $setup $spread [file join $work spread] {ota_ac ota_noise ota_op ota_slew}]
+
     return [dict create sizes $sizes currents [dict get $cut currents] \
         results $results worst $worst history $history saturation $saturation load $load corner $corner \
         allowance $allowance]
@@ -669,18 +708,21 @@ proc suksize::size::report {result} {
         "Generated by bin/suksize size from the schematic netlist with wiring allowances of\
 [format %.0f [expr {$stage1 * 1e15}]] fF on each stage-1 node and [format %.0f [expr {$output * 1e15}]] fF on each output." "" \
         [format "Largest load: %.3f pF and %.1f kohm per side." [expr {[dict get $load c_load] * 1e12}] [expr {[dict get $load r_load] / 1e3}]] "" \
-        "| Corner | Trim code | Gain (dB) | UGB (MHz) | PM (deg) | Noise (nV/rtHz) | Current (uA) |" \
-        "|---|---|---|---|---|---|---|"]
+        "| Corner | Trim code | Gain (dB) | UGB (MHz) | PM (deg) | Noise (nV/rtHz) | Current (uA) | Slew rate (V/us) |" \
+        "|---|---|---|---|---|---|---|---|"]
     dict for {corner figures} [dict get $result results] {
         set code [expr {[dict exists $figures trim_code] ? int([dict get $figures trim_code]) : "-"}]
-        lappend lines [format "| %s | %s | %.1f | %.1f | %.1f | %.1f | %.0f |" [corner_name $corner] $code \
+        set slew [expr {[dict exists $figures sr_v_us] ? [format %.1f [dict get $figures sr_v_us]] : "-"}]
+        lappend lines [format "| %s | %s | %.1f | %.1f | %.1f | %.1f | %.0f | %s |" [corner_name $corner] $code \
             [dict get $figures gain_db] [dict get $figures ugb_mhz] [dict get $figures pm_deg] \
-            [dict get $figures vn_nv] [dict get $figures i_supply_ua]]
+            [dict get $figures vn_nv] [dict get $figures i_supply_ua] $slew]
     }
-    lappend lines "" "| Attempt | UGB margin | Pole ratio | Zero factor | Least UGB (MHz) | Least PM (deg) | Least gain (dB) |" "|---|---|---|---|---|---|---|"
+    lappend lines "" "| Attempt | UGB margin | Pole ratio | Zero factor | Least UGB (MHz) | Least PM (deg) | Least gain (dB) | Most current (uA) |" \
+        "|---|---|---|---|---|---|---|---|"
     foreach entry [dict get $result history] {
-        lassign $entry attempt margin ratio zero ugb pm gain
-        lappend lines [format "| %d | %.3f | %.2f | %.1f | %.1f | %.1f | %.1f |" $attempt $margin $ratio $zero [expr {$ugb / 1e6}] $pm $gain]
+        lassign $entry attempt margin ratio zero ugb pm gain current
+        lappend lines [format "| %d | %.3f | %.2f | %.1f | %.1f | %.1f | %.1f | %.0f |" $attempt $margin $ratio $zero \
+            [expr {$ugb / 1e6}] $pm $gain $current]
     }
     lappend lines "" "| Corner | Worst device | Vds - Vdsat (mV) |" "|---|---|---|"
     dict for {corner margins} [dict get $result saturation] {
