@@ -16,6 +16,13 @@ namespace eval suksize::layout {
         {mim  {series CCA CCB}}
     }
 
+    # Guard rings as {tap net row kinds}, checked by rules/guard_rings.tcl. A p-tap ring encloses
+    # the whole cell; each n-well has an n-tap ring of its own round the devices in it.
+    variable guards {
+        {p VSS {nmos xres mim pmos}}
+        {n VDD {pmos}}
+    }
+
     # Transistors whose drains go up in their group's first row; the others' go down. Split ones
     # take their gates and sources to the other side, the rest their gates alone, so that the
     # stage-1 and output nodes share no channel with the tail or a supply.
