@@ -4,7 +4,7 @@ SUKSIZE := bin/suksize
 OTA := build/$(NAME)/ota
 LIB := $(wildcard lib/suksize/*.tcl)
 
-.PHONY: all loop persian jitter scale trim tables size schematic benches layout signoff test unit reference views clean
+.PHONY: all loop persian jitter scale trim tables size schematic benches layout guard signoff test unit reference views clean
 
 all: signoff
 
@@ -51,6 +51,10 @@ build/$(NAME)/benches/done: $(DESIGN) $(LIB)
 $(OTA)/ota.gds: $(OTA)/sizes.tcl
 	$(SUKSIZE) layout $(DESIGN)
 
+# Runs every time, so that a failed rule never leaves a report that make takes as current
+guard: layout
+	$(SUKSIZE) guard $(DESIGN)
+
 signoff: loop persian trim schematic benches layout
 	signoff run signoff/$(NAME).toml
 
@@ -60,7 +64,7 @@ views: schematic persian trim
 	cp build/doc/persian_check.md doc/persian_check.md
 	cp build/$(NAME)/trim_study.md doc/trim_study.md
 
-test: loop persian jitter scale trim schematic benches layout unit reference
+test: loop persian jitter scale trim schematic benches layout guard unit reference
 
 unit:
 	tclsh tests/all.tcl
