@@ -4,7 +4,7 @@ SUKSIZE := bin/suksize
 OTA := build/$(NAME)/ota
 LIB := $(wildcard lib/suksize/*.tcl)
 
-.PHONY: all loop persian jitter scale trim tables size schematic benches layout signoff test unit reference views clean
+.PHONY: all loop persian jitter scale trim tables size schematic benches layout extract signoff test unit reference views clean
 
 all: signoff
 
@@ -18,6 +18,7 @@ size: $(OTA)/sizes.tcl
 schematic: $(OTA)/ota.spice
 benches: build/$(NAME)/benches/done
 layout: $(OTA)/ota.gds
+extract: $(OTA)/ota_merged.spice
 
 build/$(NAME)/loop.txt: $(DESIGN) $(LIB)
 	$(SUKSIZE) loop $(DESIGN)
@@ -51,7 +52,10 @@ build/$(NAME)/benches/done: $(DESIGN) $(LIB)
 $(OTA)/ota.gds: $(OTA)/sizes.tcl
 	$(SUKSIZE) layout $(DESIGN)
 
-signoff: loop persian trim schematic benches layout
+$(OTA)/ota_merged.spice: $(OTA)/ota.gds $(LIB)
+	$(SUKSIZE) extract $(DESIGN)
+
+signoff: loop persian trim schematic benches layout extract
 	signoff run signoff/$(NAME).toml
 
 # Committed views, rebuilt from the flow's output
@@ -60,7 +64,7 @@ views: schematic persian trim
 	cp build/doc/persian_check.md doc/persian_check.md
 	cp build/$(NAME)/trim_study.md doc/trim_study.md
 
-test: loop persian jitter scale trim schematic benches layout unit reference
+test: loop persian jitter scale trim schematic benches layout extract unit reference
 
 unit:
 	tclsh tests/all.tcl

@@ -126,7 +126,7 @@ proc suksize::figures {text} {
     return $result
 }
 
-foreach part {design spice loop sim spectrum ota tables trim study size schematic benches layout} {
+foreach part {design spice loop sim spectrum ota tables trim study size schematic benches layout extract} {
     source [file join $suksize::libdir $part.tcl]
 }
 unset part
