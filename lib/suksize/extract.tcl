@@ -32,7 +32,7 @@ proc suksize::extract::main {args} {
 proc suksize::extract::cell {cell gds ports output} {
     file delete -force $output
     if {![file isfile $gds]} {
-        suksize::fail "no layout [suksize::relative $gds]; run 'bin/suksize layout' first"
+        suksize::fail "layout [suksize::relative $gds] does not exist"
     }
     set run [file join [file dirname $output] extract]
     file delete -force $run
@@ -54,7 +54,7 @@ proc suksize::extract::cell {cell gds ports output} {
         suksize::fail "Magic found no devices in [suksize::relative $gds]; see [suksize::relative $log]"
     }
     if {[dict get $merged units] != $drawn} {
-        suksize::fail "$source holds [dict get $merged units] devices after merging, but Magic found $drawn; see [suksize::relative $log]"
+        suksize::fail "the merged devices of $source add up to [dict get $merged units], but Magic found $drawn; see [suksize::relative $log]"
     }
 
     set header "* $cell, extracted by Magic from [suksize::relative $gds] with parallel devices merged\n"
@@ -131,7 +131,11 @@ proc suksize::extract::run_magic {dir script} {
         if {$code == 124} {
             suksize::fail "Magic took more than $magic_timeout s on [suksize::relative [file join $dir $script]]; see [suksize::relative $log]"
         }
-        suksize::fail "Magic failed (exit $code) on [suksize::relative [file join $dir $script]]; see [suksize::relative $log]"
+        set message "Magic failed (exit $code) on [suksize::relative [file join $dir $script]]"
+        if {[file readable $log] && [regexp -line {^extraction failed: (.*)$} [suksize::read_file $log] -> reason]} {
+            append message ": $reason"
+        }
+        suksize::fail "$message; see [suksize::relative $log]"
     }
     return $log
 }
@@ -140,6 +144,8 @@ proc suksize::extract::run_magic {dir script} {
 
 # Magic's netlist of the flat cell, renamed to CELL with the ports in the schematic's order and
 # mult set to m on every device. Returns a dict of text, devices, units (m summed) and farads.
+# Magic lists the capacitors in an order that changes from run to run, so they are sorted by
+# their nodes and renumbered.
 proc suksize::extract::rewrite {text flat cell ports} {
     set lines {}
     foreach line [split $text \n] {
@@ -154,6 +160,7 @@ proc suksize::extract::rewrite {text flat cell ports} {
     set devices 0
     set units 0
     set farads 0.0
+    set capacitors {}
     set opened 0
     set closed 0
     foreach line $lines {
@@ -172,13 +179,19 @@ proc suksize::extract::rewrite {text flat cell ports} {
             if {!$opened || $closed} {
                 suksize::fail "unexpected .ends in Magic's netlist"
             }
+            set index 0
+            foreach capacitor [lsort -index 0 [lsort -index 1 $capacitors]] {
+                lassign $capacitor nodes value
+                lappend result "C$index $nodes $value"
+                incr index
+            }
             lappend result ".ends $cell"
             set closed 1
         } elseif {!$opened || $closed} {
             suksize::fail "line outside the subcircuit in Magic's netlist: '$line'"
         } elseif {[string match c* $first]} {
             set farads [expr {$farads + [capacitance $words $line]}]
-            lappend result $line
+            lappend capacitors [list [join [lsort [lrange $words 1 2]]] [lindex $words 3]]
         } elseif {[string match x* $first]} {
             lassign [device $words $line] text m
             lappend result $text
@@ -227,7 +240,7 @@ proc suksize::extract::device {words line} {
         switch -- $key {
             m {
                 if {![string is integer -strict $value] || $value < 1} {
-                    suksize::fail "device line with m '$value' in Magic's netlist: '$line'"
+                    suksize::fail "device line with m '$value', not a whole number of at least 1, in Magic's netlist: '$line'"
                 }
                 set m $value
             }
