@@ -1,8 +1,10 @@
-# The op-amp on signoff's own extraction, one device per finger, for tests/extract.test
+# The op-amp on signoff's own extraction, one device per finger, for tests/extract.test.
+# Its corners repeat those of signoff/ctdsm.limits.toml, whose modulator rows have no bench here.
 kind = "analog"
 kit = "sky130"
 name = "extract_own"
 
+# -D netlist=FILE simulates FILE in place of signoff's own extraction
 [vars]
 netlist = ""
 
