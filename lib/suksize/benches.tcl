@@ -46,19 +46,21 @@ IB vdd ibn {ibias}
 XDUT vdd 0 inp inn outp outn vcm ibn ota
 
 * start the operating point at VCM; without it a cold fast corner can settle railed
-.nodeset v(outp)=@VCM@ v(outn)=@VCM@ v(fa)=@VCM@ v(fb)=@VCM@
+.nodeset v(outp)=@VCM@ v(outn)=@VCM@ v(fa)=@VCM@ v(fb)=@VCM@ v(inp)=@VCM@ v(inn)=@VCM@
 
 * 1 Tohm from every node to ground keeps gmin stepping away from the resistor models' overflow
 .option rshunt=1e12
 
-* DC feedback only; the inductors open the loop above a fraction of a hertz
+* DC feedback only; the inductors open the loop above a fraction of a hertz. The feedback is
+* limited to 0.3 V about VCM, because a copy of a railed output drives the pair out of its
+* input range, and an operating point can then settle in that railed state.
 LFA outp fa 1e12
 LFB outn fb 1e12
 RFA fa vcm 1e9 noisy=0
 RFB fb vcm 1e9 noisy=0
 VIN vin 0 dc 0 ac 1
-EINP inp vcm vol='v(fb)-v(vcm)+v(vin)/2'
-EINN inn vcm vol='v(fa)-v(vcm)-v(vin)/2'
+EINP inp vcm vol='0.3*tanh((v(fb)-v(vcm))/0.3)+v(vin)/2'
+EINN inn vcm vol='0.3*tanh((v(fa)-v(vcm))/0.3)-v(vin)/2'
 
 * first integrator load, set to the corner's trim code below
 RLA outp vcm @RL@ noisy=0
