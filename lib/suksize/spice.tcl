@@ -6,7 +6,7 @@ namespace eval suksize::spice {
 # One folder and one thread for every ngspice run.
 proc suksize::spice::prepare {dir deck} {
     file mkdir $dir
-    suksize::write_file [file join $dir .spiceinit] "set ngbehavior=hsa\nset num_threads=1\nset ngdebug=0\n"
+    suksize::write_file [file join $dir .spiceinit] "set ngbehavior=hsa\nset num_threads=1\n"
     suksize::write_file [file join $dir deck.sp] $deck
     return $dir
 }
