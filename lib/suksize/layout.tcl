@@ -13,7 +13,7 @@ namespace eval suksize::layout {
         {nmos {pair M6A M6B}}
         {pmos {pair M5A M5B} {pair M3A M3B}}
         {pmos {pair M10 M11} {mirror M12}}
-        {mim  {series CCA CCB}}
+        {mim  {series CSA CCA CCB CSB}}
     }
 
     # Guard rings as {tap net row kinds}, checked by rules/guard_rings.tcl. A p-tap ring encloses

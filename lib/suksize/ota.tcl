@@ -22,6 +22,8 @@ namespace eval suksize::ota {
         CCB  mim  {zb OUTN}
         RCA  xres {OUTP cms VSS}
         RCB  xres {OUTN cms VSS}
+        CSA  mim  {OUTP cms}
+        CSB  mim  {OUTN cms}
         M9   nfet {tail2 IBN VSS VSS}
         M7   nfet {d7 cms tail2 VSS}
         M8   nfet {d8 VCM tail2 VSS}

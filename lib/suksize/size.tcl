@@ -7,7 +7,7 @@ namespace eval suksize::size {
         l_bias 0.5   gm_id_bias 18
         l_cmfb 0.5   gm_id_cmfb 18  gm_id_diode 10
         pole_ratio 1.0  cc_ratio 1.0  ugb_margin 1.3
-        first_gain 250  sense_ratio 6  zero_factor 2  zero_factor_max 2.5
+        first_gain 250  sense_ratio 6  sense_cap 0.1e-12  zero_factor 2  zero_factor_max 2.5
         wiring_stage1 50e-15  wiring_output 80e-15
         w_unit_max 5  w_bias_max 12  w_total_max 2000  bias_units 2  cmfb_units 2
         iterations 8
@@ -449,7 +449,7 @@ proc suksize::size::first_cut {targets load omega pole_ratio} {
     variable drain_c_w
     set c_pair [expr {$drain_c_w * $pair_units * $w_pair + [dict get $s wiring_stage1]}]
     set c_stage1 $c_pair
-    set c_output [expr {$c_load + [dict get $s wiring_output]}]
+    set c_output [expr {$c_load + [dict get $s wiring_output] + [dict get $s sense_cap]}]
     set gm5 0.0
     set converged 0
     for {set step 0} {$step < 40} {incr step} {
@@ -464,7 +464,7 @@ proc suksize::size::first_cut {targets load omega pole_ratio} {
             break
         }
         set c_stage1 [expr {$c_pair + 1.1 * [dict get $point5 cgg_w] * $width5}]
-        set c_output [expr {$c_load + [dict get $s wiring_output] + 2 * $drain_c_w * $width5}]
+        set c_output [expr {$c_load + [dict get $s wiring_output] + [dict get $s sense_cap] + 2 * $drain_c_w * $width5}]
     }
     if {!$converged} {
         suksize::fail "no second stage reaches [format %.0f [expr {$omega / 2 / acos(-1) / 1e6}]] MHz with a pole ratio of [format %.2f $pole_ratio] at [corner_name $corner]: its gate load grows faster than its gm"
@@ -473,9 +473,8 @@ proc suksize::size::first_cut {targets load omega pole_ratio} {
 
     # loads and second stage share one unit, so M5 mirrors M3
     set load_units 2
-    set ratio [expr {max(1, int(round($i5 / $i1)))}]
-    set second_units [expr {$ratio * $load_units}]
-    set i5 [expr {$ratio * $i1}]
+    set second_units [expr {max($load_units, int(round($i5 / $i1 * $load_units)))}]
+    set i5 [expr {$second_units * $i1 / double($load_units)}]
     set w_p [grid [expr {$i1 / $load_units / [dict get $point5 id_w]}]]
     if {$w_p < 0.42} {
         suksize::fail "PMOS unit of [format %.2f $w_p] um is below the 0.42 um minimum"
@@ -518,6 +517,12 @@ proc suksize::size::first_cut {targets load omega pole_ratio} {
     }
     foreach device {CCA CCB} {
         dict set sizes $device [mim_size $c_comp]
+    }
+
+    # The sense resistors and the CMFB pair's gates put a pole in the common-mode loop, near
+    # 16 MHz with the sense net's wiring; capacitors across the resistors take it out.
+    foreach device {CSA CSB} {
+        dict set sizes $device [mim_size [dict get $s sense_cap]]
     }
 
     set sizes [split_units $sizes $w_max [dict get $s w_bias_max]]

@@ -16,6 +16,8 @@ RZA  {kind xres w 5.73 l 6.72}
 RZB  {kind xres w 5.73 l 6.72}
 CCA  {kind mim w 18.11 l 18.11 m 1}
 CCB  {kind mim w 18.11 l 18.11 m 1}
+CSA  {kind mim w 10 l 10 m 1}
+CSB  {kind mim w 10 l 10 m 1}
 RCA  {kind xres w 0.35 l 27.14}
 RCB  {kind xres w 0.35 l 27.14}
 M9   {kind nfet w 3.73 l 1 m 30}

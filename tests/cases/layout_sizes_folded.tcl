@@ -16,6 +16,8 @@ RZA  {kind xres w 2.85 l 1.0}
 RZB  {kind xres w 2.85 l 1.0}
 CCA  {kind mim w 25 l 25 m 1}
 CCB  {kind mim w 25 l 25 m 1}
+CSA  {kind mim w 10 l 10 m 1}
+CSB  {kind mim w 10 l 10 m 1}
 RCA  {kind xres w 0.35 l 50}
 RCB  {kind xres w 0.35 l 50}
 M9   {kind nfet w 3 l 1 m 7}

@@ -16,6 +16,8 @@ RZA  {kind xres w 2.85 l 4}
 RZB  {kind xres w 2.85 l 4}
 CCA  {kind mim w 20 l 20 m 1}
 CCB  {kind mim w 20 l 20 m 1}
+CSA  {kind mim w 10 l 10 m 1}
+CSB  {kind mim w 10 l 10 m 1}
 RCA  {kind xres w 0.35 l 70}
 RCB  {kind xres w 0.35 l 70}
 M9   {kind nfet w 4 l 1 m 8}

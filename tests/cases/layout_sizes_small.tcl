@@ -16,6 +16,8 @@ RZA  {kind xres w 0.69 l 31}
 RZB  {kind xres w 0.69 l 31}
 CCA  {kind mim w 2 l 2 m 1}
 CCB  {kind mim w 2 l 3.5 m 1}
+CSA  {kind mim w 10 l 10 m 1}
+CSB  {kind mim w 10 l 10 m 1}
 RCA  {kind xres w 2.85 l 45}
 RCB  {kind xres w 2.85 l 45}
 M9   {kind nfet w 0.42 l 0.15 m 1}

@@ -15,6 +15,8 @@ RZA  {kind xres w 1.41 l 1.5}
 RZB  {kind xres w 1.41 l 1.5}
 CCA  {kind mim w 14 l 14 m 1}
 CCB  {kind mim w 14 l 14 m 1}
+CSA  {kind mim w 10 l 10 m 1}
+CSB  {kind mim w 10 l 10 m 1}
 RCA  {kind xres w 0.35 l 35}
 RCB  {kind xres w 0.35 l 35}
 M9   {kind nfet w 4 l 1 m 4}
