@@ -348,6 +348,20 @@ test extract-3.4 {the offset sigma over the same seeds agrees with signoff's own
     list [netlist_source [merged_op]] [sigma_agrees $merged $own]
 } -result {{* ota, extracted by the project} 1}
 
+# Before the op-amp's DC feedback was limited, seed 18 settled with its outputs railed after the
+# trim alter (vos 1.5 V) under ngbehavior=hsa.
+test extract-3.6 {no sample of the 20 settles in a railed operating point on either netlist} -body {
+    set far {}
+    foreach folder [list [merged_op] [own_op]] {
+        foreach value [row_values $folder ota_offset] {
+            if {abs($value) > 50} {
+                lappend far [format %.1f $value]
+            }
+        }
+    }
+    set far
+} -result {}
+
 test extract-3.5 {stripping mult from a copy of the merged netlist fails the sigma comparison} -body {
     set copy [file join $scratch ota_stripped.spice]
     exec sed -f $strip [flow_file ota_merged.spice] > $copy
