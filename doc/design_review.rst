@@ -53,8 +53,9 @@ First review
      - Not built yet: the ``eld_path_opened`` fault entry.
    * - 7. The guard-ring rule was planned in Python.
      - moderate
-     - The rule is written in Magic Tcl with the same four cases.
-     - Not built yet: the guard-ring rule and its tests.
+     - The rule is written in Magic Tcl (``rules/guard_rings.tcl``) with the same four cases.
+     - ``tests/guard.test`` (ring as drawn, a gap, no ring, a side without contacts, a missing
+       or garbled layout) and ``make guard`` on every cell in ``make test``.
    * - 8. No headroom for the op-amp input pair at ss, −40 °C and 1.62 V.
      - moderate
      - NMOS pair in weak inversion, a saturation check of every transistor in the sizer,
@@ -103,6 +104,57 @@ Second review
      - serious
      - A calibration that uses ports only, and a bench that runs that same procedure.
      - Not built yet: listed under ``suksize:cell:ctdsm``.
+   * - 6. The bandgap supplied no VCM, VREFP, VREFN or bias current that the modulator can use,
+       and a PTAT bias would run from 0.57 to 2.0 times nominal.
+     - serious
+     - The reference block buffers VREF into a ladder for VREFP, VCM and VREFN and makes the
+       bias as VREF/R. The op-amp's benches now take VCM as a fixed 0.8 V at every supply, and
+       its rows are repeated at 7 µA and 13 µA of bias.
+     - The op-amp's ``_bias`` rows in ``signoff/ctdsm.parts.toml`` and ``tests/ota_op.test``
+       at VCM = 0.8 V and both bias ends. The ladder and bias rows and the joint ``sndr`` run
+       are not built yet (``suksize:cell:bandgap``).
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1. With two calibration steps, a first step that aids the held DAC gives no ramp, so
+       about half the corners and samples would void their runs.
+     - serious
+     - Three steps (+, −, +), the first parking the integrator on a known rail.
+     - Not built yet: the calibration bench at both held bits, under ``suksize:cell:ctdsm``.
+   * - T2. The noise deck's integrator has no DC operating point and reads 21.6 dB too much
+       noise.
+     - serious
+     - A 1 MH inductor across each integrating capacitor in the noise deck alone, with an
+       operating-point print that fails when a device leaves saturation.
+     - Not built yet: the ``sndr`` bench's noise step, under ``suksize:cell:ctdsm``.
+   * - T3. The CI budget did not close at 15 s per simulated µs.
+     - serious
+     - 12 s/µs, the compensation-path fault caught through ``lvs`` in CI, one ``msa``
+       step-down, cells signed off on a merged extraction.
+     - In part: the op-amp is signed off on its merged Magic extraction, and
+       ``doc/cost_benchmark.md`` records the three-integrator transient. The first timed
+       record of the extracted modulator is not made yet.
+   * - T4. The calibration ramps measure R·C1 plus (1 + Rin/Rdac)/ωu, and the fast ramp is near
+       the first stage's slew rate.
+     - moderate
+     - The trim rule works on the effective time constant, and each op-amp has a slew-rate row.
+     - In part: the ``ota_slew`` row and bench, and ``tests/ota_op.test``
+       (``slew-against-tail``). The row is not met (next section). The effective time constant
+       in the rule and the bench check against it are not built yet (``suksize:cell:ctdsm``).
+   * - T5. A PTAT bias cannot meet a ±30 % window.
+     - moderate
+     - IBIAS is made as VREF/R on ``res_high_po``, and the cells are checked at 7 µA and 13 µA.
+     - In part: the op-amp's ``_bias`` rows. The reference block's IBIAS row is not built yet
+       (``suksize:cell:bandgap``).
 
 Loop stage
 ----------

@@ -33,11 +33,14 @@ The specification's limits are copies of the locked files (`signoff/*.limits.tom
 | Benches | `bin/suksize benches designs/ctdsm.tcl` | `build/ctdsm/benches/*.sp` |
 | Layout | `bin/suksize layout designs/ctdsm.tcl` | `build/ctdsm/ota/ota.mag`, `ota.gds` |
 | Extraction | `bin/suksize extract designs/ctdsm.tcl` | `build/ctdsm/ota/ota_merged.spice` |
+| Guard rings | `bin/suksize guard designs/ctdsm.tcl` | `build/ctdsm/ota/guard_rings.txt` (the rule in `rules/guard_rings.tcl` on each cell) |
 | Sign-off | `signoff run signoff/ctdsm.toml` | `build/signoff/ctdsm/report.json`, `spec/table.md` |
 
 Every stage reads what the one before wrote, so any stage can be rerun alone. `make views` copies the generated schematic to `schematics/ota.sch`, the generated check of the Persian paper to `doc/persian_check.md` and the trim study to `doc/trim_study.md`. All three are committed and compared with a fresh build by `signoff`.
 
 The op-amp is signed off on its merged extraction, which Magic writes from the flattened layout with every wiring capacitance and with the parallel fingers of a device merged into one line. Each merged device carries `mult` equal to its `m`, because the PDK's models divide the mismatch by `mult`. `signoff` checks that this netlist matches the schematic and holds at least half of the capacitance of its own extraction.
+
+The guard-ring rule checks that the p-tap ring tied to VSS closes around every device of a cell and that an n-tap ring tied to VDD closes around the devices of each n-well, with contacts all along (`doc/guard_rings.md`). `make test` runs it on every cell.
 
 `bin/suksize sim` runs the time-domain loop on its own and writes a bitstream, `bin/suksize spectrum` gives its SNDR, SFDR and offset, and `bin/suksize msa` runs the behavioural amplitude ladder. `doc/time_domain.md` describes the model and its figures.
 
@@ -51,6 +54,7 @@ The loop stage also reads a loop given as NTF zeros and poles, as NTF factors or
 | `lib/suksize/` | Tcl package, one file per stage |
 | `designs/` | loop and block descriptions |
 | `signoff/` | sign-off configurations, locked limits, `pending` |
+| `rules/` | guard-ring rule, Magic Tcl |
 | `schematics/` | generated schematics, committed |
 | `tests/` | tcltest files, `reference/` (pytest), `cases/`, `fixtures/`, `faults/` |
 | `doc/` | design notes and `design_review.rst` |
