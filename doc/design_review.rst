@@ -239,3 +239,54 @@ These cases came up when the time-domain loop and the trim study were built
      - None needed. The budget's total moves from −69.2 dBFS to −68.7 dBFS, about 62.7 dB
        SNDR at −6 dBFS against the 50 dB limit.
      - ``doc/time_domain.md``.
+
+Merged extraction, bias range and slew rate
+-------------------------------------------
+
+These cases came up when the op-amp was moved onto its merged extraction and held at the
+new common mode and bias range (``doc/ota.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At 7 µA of bias the op-amp's unity-gain frequency falls to 65 MHz at 125 °C, and every
+       sizing tried that reached 96 MHz there drew more than 400 µA at 13 µA or missed another
+       row.
+     - serious
+     - None yet. A nulling resistor that tracks 1/gm5, a current-buffer compensation or a
+       local bias is needed.
+     - ``ota_ugb_bias``, open in ``signoff/pending``.
+   * - A weak-inversion pair slews at its unity-gain frequency over gm/ID, 24 to 56 V/µs
+       against the 49 V/µs that the first integrator's steepest output asks.
+     - serious
+     - None yet. A class-AB or slew-boosted first stage is needed.
+     - ``ota_slew``, open in ``signoff/pending``, and ``tests/ota_op.test``
+       (``slew-against-tail``).
+   * - The output CMFB's sense resistors and the sense net's wiring put a pole near 16 MHz
+       into the common-mode loop. On the extraction a large step at ss, −40 °C, 13 µA rang
+       for tens of nanoseconds and recovered at 7 V/µs.
+     - serious
+     - 0.1 pF MiM capacitors across the sense resistors.
+     - ``ota_slew`` at ss_hot, −40 °C, 13 µA (56 V/µs). No row checks the common-mode loop's
+       phase margin itself.
+   * - The DC bench copied each output to an input through an ideal source, so a railed
+       output drove the pair out of its input range. Under ``ngbehavior=hsa`` 2 of 100
+       mismatch samples settled railed after the trim alter (vos 1.5 V and 1.8 V).
+     - moderate
+     - The copy is limited to 0.3 V about VCM.
+     - ``tests/extract.test`` (``extract-3.6``, 20 samples on both netlists).
+   * - gmin stepping found a false operating point with both outputs at −0.62 V in the slew
+       bench at ff, −40 °C, 1.62 V after the trim alter.
+     - moderate
+     - 500 direct iterations before gmin stepping (``itl1``).
+     - ``ota_slew`` at that corner.
+   * - ``set ngdebug=0`` in every run folder's ``.spiceinit`` turned ngspice's debug output on,
+       7.7 GB for one sizing, and filled the disk.
+     - moderate
+     - The setting is gone.
+     - None automatic; the size of a sizing's run folders (4 MB) was read once.
