@@ -53,8 +53,9 @@ First review
      - Not built yet: the ``eld_path_opened`` fault entry.
    * - 7. The guard-ring rule was planned in Python.
      - moderate
-     - The rule is written in Magic Tcl with the same four cases.
-     - Not built yet: the guard-ring rule and its tests.
+     - The rule is written in Magic Tcl (``rules/guard_rings.tcl``) with the same four cases.
+     - ``tests/guard.test`` (ring as drawn, a gap, no ring, a side without contacts, a missing
+       or garbled layout) and ``make guard`` on every cell in ``make test``.
    * - 8. No headroom for the op-amp input pair at ss, −40 °C and 1.62 V.
      - moderate
      - NMOS pair in weak inversion, a saturation check of every transistor in the sizer,
@@ -103,6 +104,57 @@ Second review
      - serious
      - A calibration that uses ports only, and a bench that runs that same procedure.
      - Not built yet: listed under ``suksize:cell:ctdsm``.
+   * - 6. The bandgap supplied no VCM, VREFP, VREFN or bias current that the modulator can use,
+       and a PTAT bias would run from 0.57 to 2.0 times nominal.
+     - serious
+     - The reference block buffers VREF into a ladder for VREFP, VCM and VREFN and makes the
+       bias as VREF/R. The op-amp's benches now take VCM as a fixed 0.8 V at every supply, and
+       its rows are repeated at 7 µA and 13 µA of bias.
+     - The op-amp's ``_bias`` rows in ``signoff/ctdsm.parts.toml`` and ``tests/ota_op.test``
+       at VCM = 0.8 V and both bias ends. The ladder and bias rows and the joint ``sndr`` run
+       are not built yet (``suksize:cell:bandgap``).
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1. With two calibration steps, a first step that aids the held DAC gives no ramp, so
+       about half the corners and samples would void their runs.
+     - serious
+     - Three steps (+, −, +), the first parking the integrator on a known rail.
+     - Not built yet: the calibration bench at both held bits, under ``suksize:cell:ctdsm``.
+   * - T2. The noise deck's integrator has no DC operating point and reads 21.6 dB too much
+       noise.
+     - serious
+     - A 1 MH inductor across each integrating capacitor in the noise deck alone, with an
+       operating-point print that fails when a device leaves saturation.
+     - Not built yet: the ``sndr`` bench's noise step, under ``suksize:cell:ctdsm``.
+   * - T3. The CI budget did not close at 15 s per simulated µs.
+     - serious
+     - 12 s/µs, the compensation-path fault caught through ``lvs`` in CI, one ``msa``
+       step-down, cells signed off on a merged extraction.
+     - In part: the op-amp is signed off on its merged Magic extraction, and
+       ``doc/cost_benchmark.md`` records the three-integrator transient. The first timed
+       record of the extracted modulator is not made yet.
+   * - T4. The calibration ramps measure R·C1 plus (1 + Rin/Rdac)/ωu, and the fast ramp is near
+       the first stage's slew rate.
+     - moderate
+     - The trim rule works on the effective time constant, and each op-amp has a slew-rate row.
+     - In part: the ``ota_slew`` row and bench, and ``tests/ota_op.test``
+       (``slew-against-tail``). The row is not met (next section). The effective time constant
+       in the rule and the bench check against it are not built yet (``suksize:cell:ctdsm``).
+   * - T5. A PTAT bias cannot meet a ±30 % window.
+     - moderate
+     - IBIAS is made as VREF/R on ``res_high_po``, and the cells are checked at 7 µA and 13 µA.
+     - In part: the op-amp's ``_bias`` rows. The reference block's IBIAS row is not built yet
+       (``suksize:cell:bandgap``).
 
 Loop stage
 ----------
@@ -187,3 +239,54 @@ These cases came up when the time-domain loop and the trim study were built
      - None needed. The budget's total moves from −69.2 dBFS to −68.7 dBFS, about 62.7 dB
        SNDR at −6 dBFS against the 50 dB limit.
      - ``doc/time_domain.md``.
+
+Merged extraction, bias range and slew rate
+-------------------------------------------
+
+These cases came up when the op-amp was moved onto its merged extraction and held at the
+new common mode and bias range (``doc/ota.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At 7 µA of bias the op-amp's unity-gain frequency falls to 65 MHz at 125 °C, and every
+       sizing tried that reached 96 MHz there drew more than 400 µA at 13 µA or missed another
+       row.
+     - serious
+     - None yet. A nulling resistor that tracks 1/gm5, a current-buffer compensation or a
+       local bias is needed.
+     - ``ota_ugb_bias``, open in ``signoff/pending``.
+   * - A weak-inversion pair slews at its unity-gain frequency over gm/ID, 24 to 56 V/µs
+       against the 49 V/µs that the first integrator's steepest output asks.
+     - serious
+     - None yet. A class-AB or slew-boosted first stage is needed.
+     - ``ota_slew``, open in ``signoff/pending``, and ``tests/ota_op.test``
+       (``slew-against-tail``).
+   * - The output CMFB's sense resistors and the sense net's wiring put a pole near 16 MHz
+       into the common-mode loop. On the extraction a large step at ss, −40 °C, 13 µA rang
+       for tens of nanoseconds and recovered at 7 V/µs.
+     - serious
+     - 0.1 pF MiM capacitors across the sense resistors.
+     - ``ota_slew`` at ss_hot, −40 °C, 13 µA (56 V/µs). No row checks the common-mode loop's
+       phase margin itself.
+   * - The DC bench copied each output to an input through an ideal source, so a railed
+       output drove the pair out of its input range. Under ``ngbehavior=hsa`` 2 of 100
+       mismatch samples settled railed after the trim alter (vos 1.5 V and 1.8 V).
+     - moderate
+     - The copy is limited to 0.3 V about VCM.
+     - ``tests/extract.test`` (``extract-3.6``, 20 samples on both netlists).
+   * - gmin stepping found a false operating point with both outputs at −0.62 V in the slew
+       bench at ff, −40 °C, 1.62 V after the trim alter.
+     - moderate
+     - 500 direct iterations before gmin stepping (``itl1``).
+     - ``ota_slew`` at that corner.
+   * - ``set ngdebug=0`` in every run folder's ``.spiceinit`` turned ngspice's debug output on,
+       7.7 GB for one sizing, and filled the disk.
+     - moderate
+     - The setting is gone.
+     - None automatic; the size of a sizing's run folders (4 MB) was read once.
