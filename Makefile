@@ -65,7 +65,7 @@ signoff: loop persian trim schematic benches layout extract
 # Transient cost benchmark, kept out of test because it runs for many minutes
 .PHONY: cost
 cost: schematic layout extract
-	signoff extract signoff/$(NAME).toml ota
+	signoff extract tests/cases/extract_signoff.toml ota
 	$(SUKSIZE) cost $(DESIGN)
 
 # Committed views, rebuilt from the flow's output

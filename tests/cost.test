@@ -105,6 +105,14 @@ test netlist-missing "a netlist kind whose file is not built is refused with its
     suksize::cost::netlist_path merged nodesign
 } -returnCodes error -match glob -result {*no merged netlist build/nodesign/ota/ota_merged.spice*suksize extract*}
 
+test netlist-project "the project's netlist written where signoff's own extraction belongs is refused" -body {
+    suksize::cost::own_extraction tests/cases/cost_ota_project.spice maker
+} -returnCodes error -match glob -result {*is the project's netlist, not signoff's own extraction*}
+
+test netlist-own "signoff's own extraction is taken" -body {
+    suksize::cost::own_extraction $netlist maker
+} -result {}
+
 test netlist-command-unknown "the command refuses an unknown netlist kind" -body {
     suksize_run cost designs/ctdsm.tcl --netlist lvs --step te --deck-only
 } -match glob -result {1 *unknown netlist kind 'lvs'*}

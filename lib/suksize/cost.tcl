@@ -50,15 +50,28 @@ proc suksize::cost::netlist_path {kind name} {
         merged    { set path [file join $suksize::root build $name ota ota_merged.spice] }
         default   { suksize::fail "unknown netlist kind '$kind'; use one of [join $kinds {, }]" }
     }
+    set maker [dict get {
+        schematic "make schematic"
+        signoff "signoff extract tests/cases/extract_signoff.toml ota"
+        merged "bin/suksize extract DESIGN"
+    } $kind]
     if {![file readable $path]} {
-        set hint [dict get {
-            schematic "make schematic"
-            signoff "signoff extract signoff/NAME.toml ota"
-            merged "bin/suksize extract DESIGN"
-        } $kind]
-        suksize::fail "no $kind netlist [suksize::relative $path]; it is made by '[string map [list NAME $name] $hint]'"
+        suksize::fail "no $kind netlist [suksize::relative $path]; it is made by '$maker'"
+    }
+    if {$kind eq "signoff"} {
+        own_extraction $path $maker
     }
     return $path
+}
+
+# signoff extract writes the project's netlist to the same path when the configuration names one.
+proc suksize::cost::own_extraction {path maker} {
+    set channel [open $path r]
+    set first [gets $channel]
+    close $channel
+    if {[string match -nocase "*extracted by the project*" $first]} {
+        suksize::fail "[suksize::relative $path] is the project's netlist, not signoff's own extraction; it is made by '$maker'"
+    }
 }
 
 # Devices and capacitors of the op-amp subcircuit. Continuation lines are joined first.
@@ -585,12 +598,16 @@ proc suksize::cost::main {args} {
         return
     }
 
-    # the whole plan: every netlist is checked before the first run
+    # the whole plan: every netlist is checked and copied before the first run
     set counts [dict create]
+    set paths [dict create]
     foreach row $plan {
         lassign $row netlist step span
         if {![dict exists $counts $netlist]} {
-            dict set counts $netlist [count [netlist_path $netlist $name]]
+            set copy [file join $top ota_$netlist.spice]
+            suksize::write_file $copy [suksize::read_file [netlist_path $netlist $name]]
+            dict set paths $netlist $copy
+            dict set counts $netlist [count $copy]
         }
     }
     set loads [list [load_average]]
@@ -599,7 +616,7 @@ proc suksize::cost::main {args} {
     foreach row $plan {
         lassign $row netlist step span
         set dir [file join $top ${netlist}_$step]
-        set figures [run $dir [deck $setup [netlist_path $netlist $name] $step $span]]
+        set figures [run $dir [deck $setup [dict get $paths $netlist] $step $span]]
         if {abs([dict get $figures span_us] - $span) > 1e-6 * $span} {
             suksize::fail "$netlist, $step stopped at [dict get $figures span_us] us of $span"
         }
