@@ -30,7 +30,7 @@ namespace eval suksize::cost {
     variable stage_ratio 2.0     ;# capacitance of the second and third integrators over the first's
 
     # Without a loop around them, the second integrator gathers a slow offset and the third
-    # turns it into a ramp that reaches a rail within 2 us. A resistor of this many times
+    # turns it into a ramp that reaches a rail within 3 us. A resistor of this many times
     # r_next across each of their capacitors holds both near VCM. Its pole lies near 2 MHz,
     # well below the clock, so the stages still integrate each word of the pattern.
     variable leak_ratio 2.0

@@ -15,7 +15,7 @@ The deck is written by `bin/suksize cost` (`lib/suksize/cost.tcl`). Every value 
 - `.option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14 trtol=7`, which are ngspice's defaults, written out. Each run has its own folder and a `.spiceinit` with `num_threads=1`.
 - For the operating point `.ic` holds the inputs and outputs of every op-amp at VCM, and they are released at time zero, so every integrator starts empty.
 
-The integrators run without a loop, so nothing corrects their slow drift. The Thue-Morse words keep three ideal integrators bounded, because the sum, first and second moments of each word are zero. A real op-amp still leaves a small offset in the second integrator each word, and without the leak resistors the third integrator ramped into a rail within 2 µs. The leak pole is near 2 MHz, far below the clock. For the same reason the tone is kept small, since the chain turns a slow input into a growing ramp.
+The integrators run without a loop, so nothing corrects their slow drift. The Thue-Morse words keep three ideal integrators bounded, because the sum, first and second moments of each word are zero. With real op-amps the second integrator still gathers a slow offset over the words, and without the leak resistors the third integrator ramped into a rail at about 2.6 µs. The leak pole is near 2 MHz, far below the clock. For the same reason the tone is kept small, since the chain turns a slow input into a growing ramp.
 
 | Step control | `tran` line | Note |
 |---|---|---|
@@ -26,37 +26,41 @@ The integrators run without a loop, so nothing corrects their slow drift. The Th
 | Netlist | Source | Made by |
 |---|---|---|
 | schematic | `build/ctdsm/ota/ota.spice` | `make schematic` (xschem) |
-| signoff | `build/extracted/ota.spice` | `signoff extract signoff/ctdsm.toml ota`, one device per finger |
+| signoff | `build/extracted/ota.spice` | `signoff extract tests/cases/extract_signoff.toml ota`, signoff's own extraction with one device per finger |
 | merged | `build/ctdsm/ota/ota_merged.spice` | `bin/suksize extract`, Magic's flat extraction with parallel devices merged |
 
-The wall time is read around the ngspice process, so it includes parsing and the operating point, about 1 s for the schematic and 4 s for signoff's netlist. The per-finger netlist runs 0.25 µs and the schematic at the 50 ps limit runs 2 µs, so that no run takes more than a few minutes. Every run ends in a failure if it takes more than 600 s.
+With `signoff/ctdsm.toml`, `signoff extract` now writes the project's merged netlist to the same path, so the benchmark takes the configuration without `extracted` and refuses a file whose first line says it is the project's. Every netlist is copied into `build/ctdsm/cost/` before the first run.
+
+The wall time is read around the ngspice process, so it includes parsing and the operating point, about 1 s for the schematic and 3 s for signoff's netlist. The per-finger netlist runs 0.25 µs and the schematic at the 50 ps limit runs 2 µs, so that no run takes more than a few minutes. Every run ends in a failure if it takes more than 600 s.
 
 ## Results
 
-Run of `make cost` at commit 196f08a. The merged netlist of this run came from a Magic script of the same method (flatten, `extract all`, `ext2spice merge aggressive`, `cthresh 0`), because `bin/suksize extract` was not yet on this branch.
+Run of `make cost` at commit 97f09ac.
 
 | Netlist | Devices per op-amp | Step control | Span (µs) | Time points | Wall (s) | s per simulated µs |
 |---|---|---|---|---|---|---|
-| schematic | 26 | 50 ps limit | 2 | 40568 | 150.6 | 75.3 |
-| schematic | 26 | 200 ps limit | 5 | 26975 | 109.2 | 21.8 |
-| schematic | 26 | truncation error alone | 5 | 12381 | 54.7 | 10.9 |
-| signoff | 323 | 50 ps limit | 0.25 | 5071 | 156.0 | 624 |
-| merged | 42 | 200 ps limit | 5 | 26975 | 250.0 | 50.0 |
-| merged | 42 | truncation error alone | 5 | 12381 | 122.2 | 24.4 |
+| schematic | 28 | 50 ps limit | 2 | 40568 | 99.7 | 49.8 |
+| schematic | 28 | 200 ps limit | 5 | 26975 | 85.6 | 17.1 |
+| schematic | 28 | truncation error alone | 5 | 12381 | 42.0 | 8.4 |
+| signoff | 239 | 50 ps limit | 0.25 | 5071 | 100.5 | 402 |
+| merged | 44 | 200 ps limit | 5 | 26975 | 192.0 | 38.4 |
+| merged | 44 | truncation error alone | 5 | 12381 | 81.1 | 16.2 |
 
-The extracted netlists also hold the wiring capacitance (156 capacitors in signoff's, 202 in the merged one), and the merged netlist costs about twice the schematic per time point. Dropping the 50 ps limit for truncation-error control alone saves a factor of seven on the schematic. Only the schematic with truncation-error control meets the 12 s budget, and the merged netlist with it is twice over.
+The extracted netlists also hold the wiring capacitance (161 capacitors in signoff's, 204 in the merged one), and the merged netlist costs about twice the schematic per time point. Truncation-error control alone takes less than half the time of the 200 ps limit and a sixth of the 50 ps limit. Only the schematic with truncation-error control meets the 12 s budget. The merged netlist with it is 35 % over, and with the 200 ps limit three times over.
+
+All six outputs stay in the linear range in every run. On the merged netlist with truncation-error control the differential outputs span ±0.50 V, −0.18 to +0.23 V and −0.08 to +0.18 V for the three integrators, and no output common mode moves more than 21 mV from VCM in any run.
 
 | Netlist | Read at | Largest difference, 200 ps limit against truncation error (mV) |
 |---|---|---|
-| schematic | every clock edge | 0.006 (x1n) |
-| schematic | every time point of both runs | 0.92 (x1n) |
-| merged | every clock edge | 213 (x3p) |
-| merged | every time point of both runs | 220 (x3n) |
+| schematic | every clock edge | 0.004 (x1p) |
+| schematic | every time point of both runs | 1.2 (x1n) |
+| merged | every clock edge | 0.18 (x3p) |
+| merged | every time point of both runs | 1.1 (x1n) |
 
-The comparison reads the six integrator outputs of both runs, each interpolated linearly to the other's time points. On the schematic the two controls agree at the clock edges, where the quantizer samples. The 0.9 mV between them lies 0.8 ns after a DAC edge, where the op-amp is still settling and the 0.5 ns steps resolve the waveform less finely.
+The comparison reads the six integrator outputs of both runs, each interpolated linearly to the other's time points. At the clock edges, where the quantizer samples, the two controls agree within 0.2 mV. The difference of about 1 mV between edges lies within a nanosecond after a DAC edge, where the first op-amp is still settling and the 0.5 ns steps resolve the waveform less finely.
 
-The merged comparison is not a measure of step control. With either extracted netlist the third op-amp's output common mode starts to wander at about 1.5 µs and by 2.5 µs oscillates at about 13 MHz between 0.43 V and 1.38 V, while its tail node falls to about 20 mV in each cycle. The two runs meet it at different phases. Signoff's netlist and the merged one give the same second and third integrator waveforms to within 7 µV over 3.5 µs (truncation-error control), and the merged netlist with its capacitors removed does not oscillate, so the wiring capacitance causes it. The schematic does not oscillate in 5 µs. This is a finding on the op-amp's common-mode loop, not on the benchmark, and it also makes the merged cost figures those of a block in a large-signal oscillation.
+An earlier run on the op-amp before the common-mode sense capacitors CSA and CSB were added (commit 196f08a) found the third op-amp's output common mode oscillating at about 13 MHz between 0.43 V and 1.38 V from about 2.5 µs on, with both extracted netlists and not with the schematic. Removing the wiring capacitors from the merged netlist removed it. With CSA and CSB in place it is gone.
 
 ## Machine
 
-The run used one thread on a machine with 8 cores (AMD EPYC), shared with other jobs. The load average over 1, 5 and 15 minutes was 3.71, 2.46 and 2.77 before the runs and 2.64, 2.71 and 2.90 after them. Earlier runs of nearly the same decks (a weaker leak) at a load near 7 differed from these by up to 20 %, so we treat the figures as good to about that.
+Every run used one thread on a machine with 8 cores (AMD EPYC), shared with other jobs. The load average over 1, 5 and 15 minutes was 2.76, 2.08 and 2.02 before the runs and 1.07, 1.83 and 2.04 after them. The run before it (commit ceef332, the same decks and netlists except the per-finger one) took 42 % longer for the schematic at the 50 ps limit and between 2 % less and 26 % more for the other rows, so we treat the figures as good to about that.
