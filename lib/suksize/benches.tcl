@@ -48,10 +48,11 @@ XDUT vdd 0 inp inn outp outn vcm ibn ota
 * start the operating point at VCM; without it a cold fast corner can settle railed
 .nodeset v(outp)=@VCM@ v(outn)=@VCM@ v(fa)=@VCM@ v(fb)=@VCM@ v(inp)=@VCM@ v(inn)=@VCM@
 
-* 1 Tohm from every node to ground keeps gmin stepping away from the resistor models' overflow.
-* More direct iterations before gmin stepping: at ff, -40 C, 1.62 V the stepping found a false
-* operating point with both outputs at -0.62 V after the trim alter.
-.option rshunt=1e12 itl1=500
+* 1 Tohm from every node to ground keeps the resistor models from overflowing. Operating points
+* take source stepping, not gmin stepping: after the trim alter, gmin stepping settled in false
+* states with an output above VDD or below VSS (mismatch sample 11 at tt, and ff, -40 C,
+* 1.62 V in the slew bench).
+.option rshunt=1e12 itl1=500 gminsteps=0
 
 * DC feedback only; the inductors open the loop above a fraction of a hertz. The feedback is
 * limited to 0.3 V about VCM, because a copy of a railed output drives the pair out of its
@@ -90,7 +91,7 @@ VCM vcm 0 @VCM@
 IB vdd ibn {ibias}
 XDUT vdd 0 inp inn outp outn vcm ibn ota
 .nodeset v(outp)=@VCM@ v(outn)=@VCM@
-.option rshunt=1e12 itl1=500
+.option rshunt=1e12 itl1=500 gminsteps=0
 
 * inverting stage of gain -1; OUTN returns to INP and OUTP to INN
 RFA outp inn @RF@ noisy=0
