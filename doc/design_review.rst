@@ -280,11 +280,12 @@ new common mode and bias range (``doc/ota.md``).
      - moderate
      - The copy is limited to 0.3 V about VCM.
      - ``tests/extract.test`` (``extract-3.6``, 20 samples on both netlists).
-   * - gmin stepping found a false operating point with both outputs at −0.62 V in the slew
-       bench at ff, −40 °C, 1.62 V after the trim alter.
+   * - gmin stepping found false operating points after the trim alter: both outputs at
+       −0.62 V in the slew bench at ff, −40 °C, 1.62 V, and OUTP at 2.69 V for mismatch
+       sample 11 at tt.
      - moderate
-     - 500 direct iterations before gmin stepping (``itl1``).
-     - ``ota_slew`` at that corner.
+     - Source stepping instead of gmin stepping, after 500 direct iterations.
+     - ``ota_slew`` at that corner and ``tests/extract.test`` (``extract-3.6``).
    * - ``set ngdebug=0`` in every run folder's ``.spiceinit`` turned ngspice's debug output on,
        7.7 GB for one sizing, and filled the disk.
      - moderate
