@@ -99,13 +99,13 @@ At the ends of the bias, over the same corners, temperatures and supplies:
 | VOCM (mV) | −4.7 to 0.0 | −4.5 to 0.1 | ±50 |
 | Slew rate (V/µs) | 24.2 to 31.8 | 42.9 to 55.8 | ≥ 49 |
 
-The slew rate at 10 µA is 34.1 to 44.8 V/µs. The least bandwidth at 7 µA is at ff_cold, 125 °C, 1.62 V, where the trim code is 3. The input offset over the 6 mismatch samples at tt is −2.80 mV to 0.91 mV, and a run of 100 samples on the extraction before the sense capacitors were added gave σ = 2.0 mV.
+The slew rate at 10 µA is 34.1 to 44.8 V/µs. The least bandwidth at 7 µA is at ff_cold, 125 °C, 1.62 V, where the trim code is 3. The input offset over the 6 mismatch samples at tt is −2.80 mV to 0.91 mV, and a run of 100 samples on the same extraction gave σ = 2.1 mV (−5.6 mV to 6.1 mV).
 
 The unity-gain bandwidth varies by a factor of 2.2 at 10 µA because the pair's gm follows 1/T at a fixed bias current, and the trim code, and with it the load, falls from 7 when hot with low RC to 0 when cold with high RC. The least margin at 10 µA is at ss, 125 °C and 1.62 V, with the largest code.
 
 ## Open points
 
-- The offset row is a stretch row over 6 samples. On the schematic the spread was σ = 2.3 mV, on the merged extraction σ = 2.0 mV over 100 samples (before the sense capacitors), and doubling the pair's area (L from 0.35 µm to 0.5 µm) moved it little, which points at the PMOS loads rather than the pair.
+- The offset row is a stretch row over 6 samples. On the schematic the spread was σ = 2.3 mV, on the merged extraction σ = 2.1 mV over 100 samples, and doubling the pair's area (L from 0.35 µm to 0.5 µm) moved it little, which points at the PMOS loads rather than the pair.
 - The op-amp is sized for c1 = 1. The scaled loop needs c1 = 0.636, a first integrating capacitor 1.57 times larger, so the op-amp must be sized again for that load when the integrator cell is built.
 - The bench load is the trim code that the rule picks from the kit's R and C. The modulator's benches will pick it from a calibration, and the first integrator's real load then replaces the ideal one.
 - The bias current comes from an ideal source in the testbenches, swept over 7, 10 and 13 µA.
