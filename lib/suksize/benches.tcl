@@ -34,25 +34,37 @@ proc suksize::benches::setup {design} {
 
 # DECKS
 
-proc suksize::benches::fixture {setup} {
+# Supply, bias and the op-amp, with the operating-point settings that every deck shares;
+# around wraps the op-amp's own feedback and source between them and the load.
+proc suksize::benches::surround {setup around} {
     set load [dict get $setup load]
     set map [list @CL@ [format %.4g [dict get $load c_load]] @RL@ [format %.4g [dict get $load r_load]] \
         @IB@ [format %.4g [dict get $setup ibias]] @VCM@ [format %.4g [dict get $setup vcm]]]
-    return [string map $map {
+    return [string map $map [string map [list @AROUND@ $around] {
 .param ibias=@IB@
 VDD vdd 0 {vdd}
 VCM vcm 0 @VCM@
 IB vdd ibn {ibias}
 XDUT vdd 0 inp inn outp outn vcm ibn ota
 
-* start the operating point at VCM; without it a cold fast corner can settle railed
-.nodeset v(outp)=@VCM@ v(outn)=@VCM@ v(fa)=@VCM@ v(fb)=@VCM@ v(inp)=@VCM@ v(inn)=@VCM@
-
 * 1 Tohm from every node to ground keeps the resistor models from overflowing. Operating points
 * take source stepping, not gmin stepping: after the trim alter, gmin stepping settled in false
 * states with an output above VDD or below VSS (mismatch sample 11 at tt, and ff, -40 C,
 * 1.62 V in the slew bench).
 .option rshunt=1e12 itl1=500 gminsteps=0
+@AROUND@
+* first integrator load, set to the corner's trim code below
+RLA outp vcm @RL@ noisy=0
+RLB outn vcm @RL@ noisy=0
+CLA outp vcm @CL@
+CLB outn vcm @CL@
+}]]
+}
+
+proc suksize::benches::fixture {setup} {
+    return [surround $setup {
+* start the operating point at VCM; without it a cold fast corner can settle railed
+.nodeset v(outp)=@VCM@ v(outn)=@VCM@ v(fa)=@VCM@ v(fb)=@VCM@ v(inp)=@VCM@ v(inn)=@VCM@
 
 * DC feedback only; the inductors open the loop above a fraction of a hertz. The feedback is
 * limited to 0.3 V about VCM, because a copy of a railed output drives the pair out of its
@@ -64,34 +76,19 @@ RFB fb vcm 1e9 noisy=0
 VIN vin 0 dc 0 ac 1
 EINP inp vcm vol='0.3*tanh((v(fb)-v(vcm))/0.3)+v(vin)/2'
 EINN inn vcm vol='0.3*tanh((v(fa)-v(vcm))/0.3)-v(vin)/2'
-
-* first integrator load, set to the corner's trim code below
-RLA outp vcm @RL@ noisy=0
-RLB outn vcm @RL@ noisy=0
-CLA outp vcm @CL@
-CLB outn vcm @CL@
 }]
 }
 
 proc suksize::benches::slew_fixture {setup} {
     variable slew
-    set load [dict get $setup load]
     set vcm [dict get $setup vcm]
     set step [dict get $slew step_v]
     set width [expr {[dict get $slew back] - [dict get $slew at]}]
-    set map [list @CL@ [format %.4g [dict get $load c_load]] @RL@ [format %.4g [dict get $load r_load]] \
-        @IB@ [format %.4g [dict get $setup ibias]] @VCM@ [format %.4g $vcm] \
-        @RF@ [format %.4g [dict get $slew r_feedback]] @HIGH@ [format %.4g [expr {$vcm + $step}]] \
+    set map [list @RF@ [format %.4g [dict get $slew r_feedback]] @HIGH@ [format %.4g [expr {$vcm + $step}]] \
         @LOW@ [format %.4g [expr {$vcm - $step}]] @AT@ [format %.4g [dict get $slew at]] \
         @EDGE@ [format %.4g [dict get $slew rise]] @WIDTH@ [format %.4g $width]]
-    return [string map $map {
-.param ibias=@IB@
-VDD vdd 0 {vdd}
-VCM vcm 0 @VCM@
-IB vdd ibn {ibias}
-XDUT vdd 0 inp inn outp outn vcm ibn ota
+    return [surround $setup [string map $map {
 .nodeset v(outp)=@VCM@ v(outn)=@VCM@
-.option rshunt=1e12 itl1=500 gminsteps=0
 
 * inverting stage of gain -1; OUTN returns to INP and OUTP to INN
 RFA outp inn @RF@ noisy=0
@@ -100,13 +97,7 @@ RSA sp inp @RF@ noisy=0
 RSB sn inn @RF@ noisy=0
 VSP sp 0 pulse(@VCM@ @HIGH@ @AT@ @EDGE@ @EDGE@ @WIDTH@ 1)
 VSN sn 0 pulse(@VCM@ @LOW@ @AT@ @EDGE@ @EDGE@ @WIDTH@ 1)
-
-* first integrator load, set to the corner's trim code below
-RLA outp vcm @RL@ noisy=0
-RLB outn vcm @RL@ noisy=0
-CLA outp vcm @CL@
-CLB outn vcm @CL@
-}]
+}]]
 }
 
 # Slope of one output edge between 20 % and 80 % of its settled step, in V/us

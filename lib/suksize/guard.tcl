@@ -53,17 +53,8 @@ proc suksize::guard::main {args} {
 proc suksize::guard::run_rule {gds cell marks dir} {
     variable rule
     variable magic_timeout
-    set rc [file join [suksize::kit_dir] libs.tech magic sky130A.magicrc]
-    if {![file readable $rc]} {
-        suksize::fail "Magic rc file $rc not readable"
-    }
     if {![file readable $rule]} {
         suksize::fail "guard-ring rule $rule not readable"
-    }
-    foreach tool {magic timeout} {
-        if {[auto_execok $tool] eq ""} {
-            suksize::fail "$tool not found on PATH"
-        }
     }
     set dir [file normalize $dir]
     file delete -force $dir
@@ -79,20 +70,9 @@ proc suksize::guard::run_rule {gds cell marks dir} {
     suksize::write_file $script $text
 
     set log [file join $dir guard_rings.log]
-    set command [list timeout $magic_timeout magic -dnull -noconsole -rcfile $rc [file tail $script]]
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec {*}$command < /dev/null > [file tail $log] 2>@1} message options]
-    cd $here
-    set code 0
-    if {$failed} {
-        set code [lindex [dict get $options -errorcode] end]
-        if {$code == 124} {
-            suksize::fail "Magic took more than $magic_timeout s on the guard-ring rule; see [suksize::relative $log]"
-        }
-        if {$code ni {1 2}} {
-            suksize::fail "Magic failed (exit $code) on the guard-ring rule; see [suksize::relative $log]"
-        }
+    set code [suksize::run_magic $dir $script $log $magic_timeout]
+    if {$code ni {0 1 2}} {
+        suksize::fail "Magic failed (exit $code) on the guard-ring rule; see [suksize::relative $log]"
     }
     set result [parse [suksize::read_file $log] $log]
     dict set result log $log

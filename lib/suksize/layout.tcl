@@ -709,29 +709,12 @@ proc suksize::layout::magic_script {sizes} {
 proc suksize::layout::run_magic {dir script} {
     variable cell
     variable magic_timeout
-    set rc [file join [suksize::kit_dir] libs.tech magic sky130A.magicrc]
-    if {![file readable $rc]} {
-        suksize::fail "Magic rc file $rc not readable"
-    }
-    foreach tool {magic timeout} {
-        if {[auto_execok $tool] eq ""} {
-            suksize::fail "$tool not found on PATH"
-        }
-    }
     foreach stale [glob -nocomplain -directory $dir $cell.gds $cell.mag ${cell}_*.mag] {
         file delete -force $stale
     }
-    set command [list timeout $magic_timeout magic -dnull -noconsole -rcfile $rc $script]
     set log [file join $dir ${cell}_layout.log]
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec {*}$command < /dev/null > [file tail $log] 2>@1} message options]
-    cd $here
-    if {$failed} {
-        set code [lindex [dict get $options -errorcode] end]
-        if {$code == 124} {
-            suksize::fail "Magic took more than $magic_timeout s on [suksize::relative [file join $dir $script]]; see [suksize::relative $log]"
-        }
+    set code [suksize::run_magic $dir $script $log $magic_timeout]
+    if {$code != 0} {
         suksize::fail "Magic failed (exit $code) on [suksize::relative [file join $dir $script]]; see [suksize::relative $log]"
     }
     foreach output [list $cell.gds $cell.mag] {

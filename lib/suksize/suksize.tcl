@@ -105,6 +105,35 @@ proc suksize::core_count {} {
     return 1
 }
 
+# MAGIC
+
+# Run a Magic script in its own folder with the kit's rc file, writing its output to log.
+# Returns Magic's exit status; a time-out fails here, and every other status is the caller's.
+proc suksize::run_magic {dir script log timeout} {
+    set rc [file join [kit_dir] libs.tech magic sky130A.magicrc]
+    if {![file readable $rc]} {
+        fail "Magic rc file $rc not readable"
+    }
+    foreach tool {magic timeout} {
+        if {[auto_execok $tool] eq ""} {
+            fail "$tool not found on PATH"
+        }
+    }
+    set command [list timeout $timeout magic -dnull -noconsole -rcfile $rc [file tail $script]]
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec {*}$command < /dev/null > [file tail $log] 2>@1} message options]
+    cd $here
+    if {!$failed} {
+        return 0
+    }
+    set code [lindex [dict get $options -errorcode] end]
+    if {$code == 124} {
+        fail "Magic took more than $timeout s on [relative [file join $dir [file tail $script]]]; see [relative $log]"
+    }
+    return $code
+}
+
 # NUMBERS
 
 proc suksize::number {value what} {
