@@ -1,6 +1,7 @@
 namespace eval suksize::spice {
     variable running 0
     variable finished [dict create]
+    variable run_timeout 900 ;# s, far above the slowest bench; a hung run fails instead of stalling the batch
 }
 
 # One folder and one thread for every ngspice run.
@@ -12,8 +13,10 @@ proc suksize::spice::prepare {dir deck} {
 }
 
 proc suksize::spice::check_tool {} {
-    if {[auto_execok ngspice] eq ""} {
-        suksize::fail "ngspice not found on PATH"
+    foreach tool {ngspice timeout} {
+        if {[auto_execok $tool] eq ""} {
+            suksize::fail "$tool not found on PATH"
+        }
     }
 }
 
@@ -67,9 +70,10 @@ proc suksize::spice::run_all {runs {jobs 0} {progress 1}} {
 proc suksize::spice::start {name dir} {
     variable running
     variable finished
+    variable run_timeout
     set here [pwd]
     cd $dir
-    set channel [open "|ngspice -b deck.sp 2>@1" r]
+    set channel [open "|timeout $run_timeout ngspice -b deck.sp 2>@1" r]
     cd $here
     fconfigure $channel -blocking 0
     dict set finished $name [dict create log "" dir $dir]
@@ -92,7 +96,8 @@ proc suksize::spice::collect {name channel} {
     }
     set log [dict get $finished $name log]
     suksize::write_file [file join [dict get $finished $name dir] run.log] $log
-    if {$status eq "ok" && [regexp -line {^(Error|ERROR)\b.*$|^.*(simulation aborted|could not find a valid modelname|Timestep too small).*$} $log line]} {
+    # ngspice only warns when it drops a line it cannot read, and runs on without it
+    if {$status eq "ok" && [regexp -line {^(Error|ERROR)\b.*$|^.*(simulation aborted|could not find a valid modelname|Timestep too small).*$|^Warning: .*ignored.*$} $log line]} {
         set status "error: [string trim $line]"
     }
     dict set finished $name status $status
