@@ -194,4 +194,17 @@ test run-bad-model "a run whose op-amp has no model fails" -body {
     suksize::cost::run build/test/cost/nokit [suksize::cost::deck $setup tests/cases/cost_ota_nokit.spice te 0.05]
 } -returnCodes error -match glob -result {ngspice *}
 
+test run-dropped-line "a run in which ngspice drops a netlist line fails" -body {
+    suksize::cost::run build/test/cost/dropped [suksize::cost::deck $setup tests/cases/cost_ota_dropped.spice te 0.05]
+} -returnCodes error -match glob -result {ngspice on *not a valid resistor instance line, ignored*}
+
+test run-timeout "a run that outlasts its time-out fails" -setup {
+    set saved $suksize::cost::timeout
+    set suksize::cost::timeout 1
+} -body {
+    suksize::cost::run build/test/cost/slow [suksize::cost::deck $setup build/ctdsm/ota/ota.spice limit50 2]
+} -cleanup {
+    set suksize::cost::timeout $saved
+} -returnCodes error -match glob -result {ngspice took more than 1 s*}
+
 cleanupTests

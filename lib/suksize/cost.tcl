@@ -321,7 +321,7 @@ proc suksize::cost::run {dir deck} {
         suksize::fail "ngspice failed (exit $code) on [suksize::relative $dir]/deck.sp; see [suksize::relative $log]"
     }
     set text [suksize::read_file $log]
-    if {[regexp -line {^(Error|ERROR)\b.*$|^.*(simulation aborted|could not find a valid modelname|Timestep too small|singular matrix).*$} $text line]} {
+    if {[regexp -line {^(Error|ERROR)\b.*$|^.*(simulation aborted|could not find a valid modelname|Timestep too small|singular matrix).*$|^Warning: .*ignored.*$} $text line]} {
         suksize::fail "ngspice on [suksize::relative $dir]/deck.sp: [string trim $line]"
     }
     set figures [suksize::figures $text]
