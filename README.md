@@ -34,6 +34,7 @@ The specification's limits are copies of the locked files (`signoff/*.limits.tom
 | Layout | `bin/suksize layout designs/ctdsm.tcl` | `build/ctdsm/ota/ota.mag`, `ota.gds` |
 | Extraction | `bin/suksize extract designs/ctdsm.tcl` | `build/ctdsm/ota/ota_merged.spice` |
 | Guard rings | `bin/suksize guard designs/ctdsm.tcl` | `build/ctdsm/ota/guard_rings.txt` (the rule in `rules/guard_rings.tcl` on each cell) |
+| Cost benchmark | `make cost` (not part of `make test`) | `build/ctdsm/cost/cost.md`, the transient cost of three integrators on each netlist of the op-amp (`doc/cost_benchmark.md`) |
 | Sign-off | `signoff run signoff/ctdsm.toml` | `build/signoff/ctdsm/report.json`, `spec/table.md` |
 
 Every stage reads what the one before wrote, so any stage can be rerun alone. `make views` copies the generated schematic to `schematics/ota.sch`, the generated check of the Persian paper to `doc/persian_check.md` and the trim study to `doc/trim_study.md`. All three are committed and compared with a fresh build by `signoff`.
