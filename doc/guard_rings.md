@@ -34,12 +34,14 @@ Because the contacts are grown as squares, the gap is measured along x and y sep
 
 ## Result on the op-amp
 
-At commit ee111b1, with the sizes that the sizer gave at that commit, both groups pass:
+At commit f5a8f4d (the op-amp with its leaner bias mirror and the common-mode sense capacitors), `make guard` passes both groups:
 
 | Group | Result | Ring tied at |
 |---|---|---|
-| p-tap ring to VSS around nmos, xres, mim, pmos | pass | (37.150, 168.985) µm, to VSS |
-| n-tap ring to VDD around pmos, n-well at (20.480, 119.070) µm | pass | (43.280, 143.275) µm, to VDD |
+| p-tap ring to VSS around nmos, xres, mim, pmos | pass | (48.930, 142.705) µm, to VSS |
+| n-tap ring to VDD around pmos, n-well at (20.480, 91.510) µm | pass | (55.060, 115.715) µm, to VDD |
+
+At commit ee111b1, where the rule was written, the op-amp passed as well, with its rings tied at (37.150, 168.985) µm and (43.280, 143.275) µm.
 
 The rule also passed on the op-amp drawn at the five size sets under `tests/cases/` (small, large, folded, current and probe), and every guard patch applied to each of those layout scripts. These runs are not part of `make test`.
 
