@@ -70,7 +70,7 @@ The slew bench first found a fault of the output CMFB. At ss, −40 °C, 13 µA 
 
 ## Results after extraction
 
-The figures below are from `signoff run signoff/ctdsm.toml` on the tree of commit 9cc6256, read from `build/signoff/ctdsm/spec/values.csv`. Every row is simulated on the merged extraction (`bin/suksize extract`, 44 devices with every wiring capacitance, 844 fF), which lvs matches to the schematic. Signoff's own extraction of the same layout has 239 devices, one per finger. The layout is 14,084 µm², and drc, lvs and pex pass. At 10 µA:
+The figures below are from the CI run of commit f669582 (`.ci/run` on a clean clone with an empty HOME, 2 cores, 580 s), read from `build/signoff/ctdsm/spec/values.csv`. A run on the tree of commit 9cc6256 gave the same figures. Every row is simulated on the merged extraction (`bin/suksize extract`, 44 devices with every wiring capacitance, 844 fF), which lvs matches to the schematic. Signoff's own extraction of the same layout has 239 devices, one per finger. The layout is 14,084 µm², and drc, lvs and pex pass. At 10 µA:
 
 | Corner | Temperature | Supply | Gain (dB) | UGB (MHz) | PM (deg) | Noise (nV/√Hz) | Current (µA) | VOCM (mV) |
 |---|---|---|---|---|---|---|---|---|
