@@ -382,7 +382,6 @@ proc suksize::size::targets {design} {
     dict set targets ibias_low $low
     dict set targets ibias_high $high
     dict set targets vcm [suksize::design::value $design {network vcm}]
-    dict set targets cap_high [suksize::design::value $design {network cap_high}]
     dict set targets settings [settings $spec]
     return $targets
 }
