@@ -575,10 +575,7 @@ proc suksize::size::simulate {netlist setup corners dir {benches {ota_ac ota_noi
 proc suksize::size::worst {results} {
     set worst [dict create]
     dict for {corner figures} $results {
-        foreach {name sense} {gain_db min ugb_mhz min pm_deg min vn_nv max i_supply_ua max sr_v_us min} {
-            if {![dict exists $figures $name]} {
-                continue
-            }
+        foreach {name sense} {gain_db min ugb_mhz min pm_deg min vn_nv max i_supply_ua max} {
             set value [dict get $figures $name]
             if {![dict exists $worst $name]
                     || ($sense eq "min" && $value < [lindex [dict get $worst $name] 0])
