@@ -299,9 +299,6 @@ proc suksize::cost::run {dir deck} {
     variable timeout
     variable outputs
     suksize::spice::check_tool
-    if {[auto_execok timeout] eq ""} {
-        suksize::fail "timeout not found on PATH"
-    }
     foreach stale {outputs.txt run.log} {
         file delete -force [file join $dir $stale]
     }
@@ -321,8 +318,8 @@ proc suksize::cost::run {dir deck} {
         suksize::fail "ngspice failed (exit $code) on [suksize::relative $dir]/deck.sp; see [suksize::relative $log]"
     }
     set text [suksize::read_file $log]
-    if {[regexp -line {^(Error|ERROR)\b.*$|^.*(simulation aborted|could not find a valid modelname|Timestep too small|singular matrix).*$|^Warning: .*ignored.*$} $text line]} {
-        suksize::fail "ngspice on [suksize::relative $dir]/deck.sp: [string trim $line]"
+    if {[set line [suksize::spice::fault $text]] ne ""} {
+        suksize::fail "ngspice on [suksize::relative $dir]/deck.sp: $line"
     }
     set figures [suksize::figures $text]
     foreach {name label} {transient "Transient analysis time" iterations "Transient iterations"} {

@@ -81,6 +81,15 @@ proc suksize::spice::start {name dir} {
     incr running
 }
 
+# First line of an ngspice log that voids its run, or nothing. ngspice only warns when it drops
+# a line that it cannot read, and runs on without it.
+proc suksize::spice::fault {log} {
+    if {[regexp -line {^(Error|ERROR)\b.*$|^.*(simulation aborted|could not find a valid modelname|Timestep too small|singular matrix).*$|^Warning: .*ignored.*$} $log line]} {
+        return [string trim $line]
+    }
+    return ""
+}
+
 proc suksize::spice::collect {name channel} {
     variable running
     variable finished
@@ -96,9 +105,8 @@ proc suksize::spice::collect {name channel} {
     }
     set log [dict get $finished $name log]
     suksize::write_file [file join [dict get $finished $name dir] run.log] $log
-    # ngspice only warns when it drops a line it cannot read, and runs on without it
-    if {$status eq "ok" && [regexp -line {^(Error|ERROR)\b.*$|^.*(simulation aborted|could not find a valid modelname|Timestep too small).*$|^Warning: .*ignored.*$} $log line]} {
-        set status "error: [string trim $line]"
+    if {$status eq "ok" && [set line [fault $log]] ne ""} {
+        set status "error: $line"
     }
     dict set finished $name status $status
     incr running -1
