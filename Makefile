@@ -1,8 +1,13 @@
 DESIGN ?= designs/ctdsm.tcl
 NAME := $(basename $(notdir $(DESIGN)))
 SUKSIZE := bin/suksize
-OTA := build/$(NAME)/ota
-LIB := $(wildcard lib/suksize/*.tcl)
+CELLS := ota
+LIB := $(wildcard lib/suksize/*.tcl lib/suksize/cells/*.tcl)
+
+SIZES := $(foreach cell,$(CELLS),build/$(NAME)/$(cell)/sizes.tcl)
+NETLISTS := $(foreach cell,$(CELLS),build/$(NAME)/$(cell)/$(cell).spice)
+LAYOUTS := $(foreach cell,$(CELLS),build/$(NAME)/$(cell)/$(cell).gds)
+EXTRACTIONS := $(foreach cell,$(CELLS),build/$(NAME)/$(cell)/$(cell)_merged.spice)
 
 .PHONY: all loop persian jitter scale trim tables size schematic benches layout extract guard signoff test unit reference views clean
 
@@ -14,11 +19,11 @@ jitter: build/$(NAME)/jitter.txt
 scale: build/$(NAME)/scale.txt
 trim: build/$(NAME)/trim_study.md
 tables: build/tables/done
-size: $(OTA)/sizes.tcl
-schematic: $(OTA)/ota.spice
+size: $(SIZES)
+schematic: $(NETLISTS)
 benches: build/$(NAME)/benches/done
-layout: $(OTA)/ota.gds
-extract: $(OTA)/ota_merged.spice
+layout: $(LAYOUTS)
+extract: $(EXTRACTIONS)
 
 build/$(NAME)/loop.txt: $(DESIGN) $(LIB)
 	$(SUKSIZE) loop $(DESIGN)
@@ -39,21 +44,25 @@ build/tables/done: lib/suksize/tables.tcl lib/suksize/spice.tcl
 	$(SUKSIZE) tables
 	touch $@
 
-$(OTA)/sizes.tcl: build/tables/done $(DESIGN) $(LIB)
-	$(SUKSIZE) size $(DESIGN)
-
-$(OTA)/ota.spice: $(OTA)/sizes.tcl
-	$(SUKSIZE) schematic $(DESIGN)
-
 build/$(NAME)/benches/done: $(DESIGN) $(LIB)
 	$(SUKSIZE) benches $(DESIGN)
 	touch $@
 
-$(OTA)/ota.gds: $(OTA)/sizes.tcl
-	$(SUKSIZE) layout $(DESIGN)
+# Each cell is sized, drawn and extracted on its own.
+define cell_rules
+build/$(NAME)/$(1)/sizes.tcl: build/tables/done $(DESIGN) $(LIB)
+	$(SUKSIZE) size $(DESIGN) $(1)
 
-$(OTA)/ota_merged.spice: $(OTA)/ota.gds $(LIB)
-	$(SUKSIZE) extract $(DESIGN)
+build/$(NAME)/$(1)/$(1).spice: build/$(NAME)/$(1)/sizes.tcl
+	$(SUKSIZE) schematic $(DESIGN) $(1)
+
+build/$(NAME)/$(1)/$(1).gds: build/$(NAME)/$(1)/sizes.tcl
+	$(SUKSIZE) layout $(DESIGN) $(1)
+
+build/$(NAME)/$(1)/$(1)_merged.spice: build/$(NAME)/$(1)/$(1).gds $(LIB)
+	$(SUKSIZE) extract $(DESIGN) $(1)
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
 # Runs every time, so that a failed rule never leaves a report that make takes as current
 guard: layout
@@ -70,7 +79,7 @@ cost: schematic layout extract
 
 # Committed views, rebuilt from the flow's output
 views: schematic persian trim
-	cp $(OTA)/ota.sch schematics/ota.sch
+	for cell in $(CELLS); do cp build/$(NAME)/$$cell/$$cell.sch schematics/$$cell.sch; done
 	cp build/doc/persian_check.md doc/persian_check.md
 	cp build/$(NAME)/trim_study.md doc/trim_study.md
 

@@ -15,7 +15,7 @@ set strip [file join $root tests cases extract_strip_mult.sed]
 set flow [file join $root build ctdsm ota]
 set scratch [suksize::build_dir test extract]
 set output [file join $root build extract_test ota]
-set ports $suksize::ota::ports
+set ports [suksize::cell::get ota ports]
 
 # Agreement between the merged and signoff's own extraction
 set gain_db_tolerance 0.2
@@ -291,8 +291,8 @@ test extract-2.6 {a merged netlist that lost a device against Magic's count fail
 } -result {1 {suksize: error: the merged devices of build/extract_test/ota/extract/ota_flat.spice add up to 1, but Magic found 2; see build/extract_test/ota/extract/ota_extract.log} 0}
 
 test extract-2.7 {a wrong argument count is refused} -body {
-    run_extract $design extra
-} -result {1 {suksize: error: usage: suksize extract DESIGN}}
+    run_extract $design ota extra
+} -result {1 {suksize: error: usage: suksize extract DESIGN ?CELL?}}
 
 # THE OP-AMP
 

@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require suksize
+suksize::layout::bind ota
 
 # FIXTURES
 
@@ -164,7 +165,7 @@ test guard-3.7 {a verdict that disagrees with the rule's exit status stops the c
 
 test guard-4.1 {the command takes exactly one design} -body {
     run_guard
-} -result {1 {suksize: error: usage: suksize guard DESIGN}}
+} -result {1 {suksize: error: usage: suksize guard DESIGN ?CELL?}}
 
 test guard-4.2 {a design without a layout fails and names the missing file} -body {
     run_guard [file join $cases guard_design.tcl]

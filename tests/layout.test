@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require suksize
+suksize::layout::bind ota
 
 # FIXTURES
 
@@ -64,7 +65,7 @@ proc sequence {row} {
     return $names
 }
 
-set probe_sizes [suksize::ota::read_sizes $probe]
+set probe_sizes [suksize::cell::read_sizes ota $probe]
 
 # SIZES FILE
 
@@ -98,7 +99,7 @@ test layout-1.7 {a matched pair of unequal m fails} -body {
 
 test layout-1.8 {a wrong option is refused} -body {
     run_layout -size $probe
-} -result {1 {suksize: error: usage: suksize layout DESIGN ?-sizes FILE?}}
+} -result {1 {suksize: error: usage: suksize layout DESIGN ?CELL? ?-sizes FILE?}}
 
 # FLOORPLAN
 
@@ -156,7 +157,7 @@ test layout-2.6 {the dummies that the sizer asks for fill every row end of the c
     set result {}
     foreach m {4 16 48} {
         set sizes [dict merge $probe_sizes [list M1A [list kind nfet w 5 l 0.5 m $m] M1B [list kind nfet w 5 l 0.5 m $m]]]
-        dict set sizes MD1 m [suksize::layout::quad_dummies $sizes]
+        dict set sizes MD1 m [suksize::layout::quad_dummies ota M1A $sizes]
         set ends 0
         foreach row [suksize::layout::plan $sizes] {
             set names [sequence $row]
@@ -174,7 +175,7 @@ test layout-2.6 {the dummies that the sizer asks for fill every row end of the c
 
 test layout-3.1 {the stage-1 nodes share no channel with the tail or a supply, the outputs none with the tail or an input} -body {
     set wrong {}
-    foreach sizes [list $probe_sizes [suksize::ota::read_sizes $large] [suksize::ota::read_sizes $folded]] {
+    foreach sizes [list $probe_sizes [suksize::cell::read_sizes ota $large] [suksize::cell::read_sizes ota $folded]] {
         foreach tracks [suksize::layout::channels [suksize::layout::plan $sizes]] {
             foreach {nets others} {{o1a o1b} {tail VSS VDD} {OUTP OUTN} {tail INP INN}} {
                 foreach net $nets {
@@ -214,7 +215,7 @@ test layout-4.1 {the script draws a p-tap ring round the whole and an n-tap ring
 test layout-4.2 {the script labels every port on metal 3 in the port order} -body {
     list [regexp {\nset ports \{([^\}]*)\}} $script -> ports] $ports \
         [regexp {label \$net n m3\s+port make \$index} $script]
-} -result [list 1 $suksize::ota::ports 1]
+} -result [list 1 [suksize::cell::get ota ports] 1]
 
 test layout-4.3 {every device is drawn by a kit generator} -body {
     regexp {\nset units \{\n(.*?)\n\}\n} $script -> units

@@ -15,8 +15,8 @@ foreach needed [list $netlist $sizes_file build/tables/done] {
     }
 }
 set design [suksize::design::read designs/ctdsm.tcl]
-set targets [suksize::size::targets $design]
-set setup [suksize::benches::setup $design]
+set targets [suksize::cells::ota::targets $design]
+set setup [suksize::cells::ota::setup $design]
 set ibias [dict get $targets ibias]
 set limit [dict get $targets sat_margin]
 set sizes [suksize::read_file $sizes_file]
@@ -25,7 +25,7 @@ file delete -force $work
 
 proc margins_at {corner} {
     global netlist setup work
-    return [suksize::size::simulated_margins $netlist $corner $setup [file join $work [join $corner _]]]
+    return [suksize::cells::ota::simulated_margins $netlist $corner $setup [file join $work [join $corner _]]]
 }
 
 proc described {failing} {
@@ -52,7 +52,7 @@ foreach corner {{ss -40 1.62} {ff 125 1.98} {tt 27 1.8} {ss -40 1.62 {} {} 13e-6
 test table-against-simulation "table margins lie within 60 mV of the simulated ones at ss, -40 C, 1.62 V" -body {
     set corner {ss -40 1.62}
     set simulated [margins_at $corner]
-    set estimated [suksize::size::table_margins $sizes [suksize::size::currents_of $sizes $ibias] $corner [dict get $targets vcm]]
+    set estimated [suksize::cells::ota::table_margins $sizes [suksize::cells::ota::currents_of $sizes $ibias] $corner [dict get $targets vcm]]
     set far {}
     dict for {device entry} $estimated {
         lassign $entry vds vdsat
@@ -69,13 +69,13 @@ test table-against-simulation "table margins lie within 60 mV of the simulated o
 # capacitor, so each output moves at Itail/(2 Cc). The tail comes from the mirror ratio and the
 # capacitor from the netlist's MiM size, at tt, 27 C, 1.8 V, 10 uA.
 test slew-against-tail "the slew rate lies within 20 % of Itail/(2 Cc) from the netlist" -body {
-    set tail [dict get [suksize::size::currents_of $sizes $ibias] M0]
+    set tail [dict get [suksize::cells::ota::currents_of $sizes $ibias] M0]
     if {![regexp -line {^XCCA .*\mW=([0-9.]+) L=([0-9.]+)} [suksize::read_file $netlist] -> width length]} {
         error "no Miller capacitor CCA in $netlist"
     }
     set cc [suksize::size::mim_value [list w $width l $length]]
     set expected [expr {$tail / (2.0 * $cc) / 1e6}]
-    set deck [suksize::benches::standalone [suksize::benches::deck ota_slew $setup] {tt 27 1.8} $netlist]
+    set deck [suksize::benches::standalone [suksize::cells::ota::deck ota_slew $setup] {tt 27 1.8} $netlist]
     set dir [suksize::spice::prepare [file join $work slew] $deck]
     set figures [suksize::figures [dict get [suksize::spice::run_all [list [list slew $dir]] 1 0] slew]]
     set ratio [expr {[dict get $figures sr_v_us] / $expected}]
@@ -85,7 +85,7 @@ test slew-against-tail "the slew rate lies within 20 % of Itail/(2 Cc) from the 
 } -result 1
 
 test missing-netlist "a missing netlist fails" -body {
-    suksize::size::simulated_margins build/test/none.spice {tt 27 1.8} $setup [file join $work missing]
+    suksize::cells::ota::simulated_margins build/test/none.spice {tt 27 1.8} $setup [file join $work missing]
 } -returnCodes error -match glob -result {*ngspice failed*}
 
 cleanupTests

@@ -69,19 +69,19 @@ proc corner_figures {gain ugb pm noise current} {
 }
 
 test worst-first-corner "least and greatest taken from the first corner" -body {
-    set worst [suksize::size::worst [dict create a [corner_figures 50 90 50 30 400] b [corner_figures 60 120 70 20 300]]]
+    set worst [suksize::cells::ota::worst [dict create a [corner_figures 50 90 50 30 400] b [corner_figures 60 120 70 20 300]]]
     list [lindex [dict get $worst gain_db] 1] [lindex [dict get $worst ugb_mhz] 1] [lindex [dict get $worst pm_deg] 1] \
         [lindex [dict get $worst vn_nv] 1] [lindex [dict get $worst i_supply_ua] 1]
 } -result {a a a a a}
 
 test worst-second-corner "least and greatest taken from the second corner" -body {
-    set worst [suksize::size::worst [dict create a [corner_figures 60 120 70 20 300] b [corner_figures 50 90 50 30 400]]]
+    set worst [suksize::cells::ota::worst [dict create a [corner_figures 60 120 70 20 300] b [corner_figures 50 90 50 30 400]]]
     list [lindex [dict get $worst gain_db] 0] [lindex [dict get $worst ugb_mhz] 0] [lindex [dict get $worst pm_deg] 0] \
         [lindex [dict get $worst vn_nv] 0] [lindex [dict get $worst i_supply_ua] 0]
 } -result {50 90 50 30 400}
 
 test candidate-allowance "the candidate netlist carries the wiring allowance inside the subcircuit" -body {
-    set text [suksize::size::candidate_netlist [suksize::read_file tests/cases/ota_sizes_probe.tcl] {1.2e-13 1e-13}]
+    set text [suksize::cells::ota::candidate_netlist [suksize::read_file tests/cases/ota_sizes_probe.tcl] {1.2e-13 1e-13}]
     list [regexp {\nCWA o1a VSS 1.2e-13\n} $text] [regexp {\nCWN OUTN VSS 1e-13\n\.ends\s*$} $text]
 } -result {1 1}
 
@@ -115,7 +115,7 @@ test mim-too-small "a capacitor below the minimum side fails" -body {
 
 test load-hand "the load is the largest trim code at high density with R_next parallel R_sum1" -body {
     set design [suksize::design::read designs/ctdsm.tcl]
-    set load [suksize::benches::ota_load $design]
+    set load [suksize::cells::ota::ota_load $design]
     set c_expected [expr {1.0 / (64e6 * 50e3) / 0.59 * 1.115}]
     list [expr {abs([dict get $load c_load] / $c_expected - 1) < 1e-9}] \
         [expr {abs([dict get $load r_load] - 50e3 * 100e3 / 150e3) < 1e-6}]
@@ -142,36 +142,36 @@ test design-no-ota "a design without an ota section fails" -body {
 } -returnCodes error -match glob -result {*no 'ota' section*}
 
 test targets-phase-margin "a phase margin of 90 degrees is refused" -body {
-    suksize::size::targets [suksize::design::read [scratch pm.tcl [design_text {"pm_min 55" "pm_min 90"}]]]
+    suksize::cells::ota::targets [suksize::design::read [scratch pm.tcl [design_text {"pm_min 55" "pm_min 90"}]]]
 } -returnCodes error -match glob -result {*phase margin of 90*}
 
 test targets-corner "a garbled corner is refused" -body {
-    suksize::size::targets [suksize::design::read [scratch corner.tcl [design_text {"{ss -40 1.62}" "{ss cold 1.62}"}]]]
+    suksize::cells::ota::targets [suksize::design::read [scratch corner.tcl [design_text {"{ss -40 1.62}" "{ss cold 1.62}"}]]]
 } -returnCodes error -match glob -result {*is not*}
 
 test targets-missing-key "a missing target is refused and named" -body {
-    suksize::size::targets [suksize::design::read [scratch key.tcl [design_text {"noise_max 70e-9" ""}]]]
+    suksize::cells::ota::targets [suksize::design::read [scratch key.tcl [design_text {"noise_max 70e-9" ""}]]]
 } -returnCodes error -match glob -result {*lacks noise_max*}
 
 test targets-text "a target that is not a number is refused" -body {
-    suksize::size::targets [suksize::design::read [scratch text.tcl [design_text {"ugb_min 96e6" "ugb_min fast"}]]]
+    suksize::cells::ota::targets [suksize::design::read [scratch text.tcl [design_text {"ugb_min 96e6" "ugb_min fast"}]]]
 } -returnCodes error -match glob -result {*ugb_min*not a number*}
 
 test targets-bias-range "bias currents that leave out the nominal one are refused" -body {
-    suksize::size::targets [suksize::design::read [scratch bias.tcl [design_text {"verify_ibias {7e-6 10e-6 13e-6}" "verify_ibias {11e-6 13e-6}"}]]]
+    suksize::cells::ota::targets [suksize::design::read [scratch bias.tcl [design_text {"verify_ibias {7e-6 10e-6 13e-6}" "verify_ibias {11e-6 13e-6}"}]]]
 } -returnCodes error -match glob -result {*do not hold the nominal*}
 
 test targets-bias-negative "a bias current that is not positive is refused" -body {
-    suksize::size::targets [suksize::design::read [scratch bias_negative.tcl [design_text {"verify_ibias {7e-6 10e-6 13e-6}" "verify_ibias {-7e-6 10e-6 13e-6}"}]]]
+    suksize::cells::ota::targets [suksize::design::read [scratch bias_negative.tcl [design_text {"verify_ibias {7e-6 10e-6 13e-6}" "verify_ibias {-7e-6 10e-6 13e-6}"}]]]
 } -returnCodes error -match glob -result {*must be positive*}
 
 test targets-bias-missing "a design without bias currents to verify is refused" -body {
-    suksize::size::targets [suksize::design::read [scratch bias_missing.tcl [design_text {"verify_ibias {7e-6 10e-6 13e-6}" ""}]]]
+    suksize::cells::ota::targets [suksize::design::read [scratch bias_missing.tcl [design_text {"verify_ibias {7e-6 10e-6 13e-6}" ""}]]]
 } -returnCodes error -match glob -result {*lacks verify_ibias*}
 
 test targets-bias-ends "the bias ends are the least and greatest in either order" -body {
-    set a [suksize::size::targets [suksize::design::read [scratch bias_a.tcl [design_text {"verify_ibias {7e-6 10e-6 13e-6}" "verify_ibias {13e-6 10e-6 7e-6}"}]]]]
-    set b [suksize::size::targets [suksize::design::read [scratch bias_b.tcl [design_text {"verify_ibias {7e-6 10e-6 13e-6}" "verify_ibias {10e-6 7e-6 13e-6}"}]]]]
+    set a [suksize::cells::ota::targets [suksize::design::read [scratch bias_a.tcl [design_text {"verify_ibias {7e-6 10e-6 13e-6}" "verify_ibias {13e-6 10e-6 7e-6}"}]]]]
+    set b [suksize::cells::ota::targets [suksize::design::read [scratch bias_b.tcl [design_text {"verify_ibias {7e-6 10e-6 13e-6}" "verify_ibias {10e-6 7e-6 13e-6}"}]]]]
     list [dict get $a ibias_low] [dict get $a ibias_high] [dict get $b ibias_low] [dict get $b ibias_high]
 } -result {7e-6 13e-6 7e-6 13e-6}
 
@@ -182,7 +182,7 @@ test split-bias-limit "the bias mirror splits at its own limit and keeps its rat
         M5B {kind pfet w 4 l 0.35 m 6} M6A {kind nfet w 1 l 0.5 m 9} M6B {kind nfet w 1 l 0.5 m 9}
         M13 {kind nfet w 1 l 0.5 m 1} M7 {kind nfet w 4 l 0.5 m 2} M8 {kind nfet w 4 l 0.5 m 2}
         M10 {kind pfet w 2 l 0.5 m 2} M11 {kind pfet w 2 l 0.5 m 2} M12 {kind pfet w 2 l 0.5 m 2}}
-    set split [suksize::size::split_units $sizes 5 12]
+    set split [suksize::cells::ota::split_units $sizes 5 12]
     lmap device {MB M0 M9 M1A MD1} {list [dict get $split $device w] [dict get $split $device m]}
 } -result {{10.52 10} {10.52 60} {10.52 10} {4.00 12} {4.00 12}}
 
@@ -201,7 +201,7 @@ test size-impossible-ugb "a unity-gain bandwidth of 5 GHz is refused and nothing
 } -result {1 1 0}
 
 test size-impossible-gm-id "a pair gm/ID just above the weak-inversion peak is refused" -constraints tables -body {
-    set length [dict get $suksize::size::choices l_pair]
+    set length [dict get $suksize::cells::ota::choices l_pair]
     set peak [dict get [suksize::tables::max_gm_id [suksize::tables::load nfet_01v8 tt 27] $length 0.4 0.2] gm_id]
     set asked [format %.2f [expr {$peak + 0.05}]]
     set design [scratch gmid.tcl [design_text [list "pair_gm_id_min 18" "pair_gm_id_min 18\n    gm_id_pair $asked" "design ctdsm" "design gmid"]]]

@@ -12,8 +12,8 @@ file delete -force $work
 # straight ramp at a known rate, so the script must read back exactly those rates.
 proc ramp {node start high rise fall} {
     set settle 60e-9
-    set at [dict get $suksize::benches::slew at]
-    set back [dict get $suksize::benches::slew back]
+    set at [dict get $suksize::cells::ota::slew at]
+    set back [dict get $suksize::cells::ota::slew back]
     set points [list 0 $start $at $start [expr {$at + 0.4 / ($rise * 1e6)}] $high \
         $back $high [expr {$back + 0.4 / ($fall * 1e6)}] $start]
     return "V$node $node 0 pwl([join $points { }])"
@@ -24,7 +24,7 @@ proc measured {name outp outn} {
     set deck "* slew measurement on drawn edges\n"
     append deck "[ramp outp 0.8 1.2 {*}$outp]\n"
     append deck [string map {1.2 0.4} "[ramp outn 0.8 1.2 {*}$outn]\n"]
-    append deck ".control\n[suksize::benches::slew_control].endc\n.end\n"
+    append deck ".control\n[suksize::cells::ota::slew_control].endc\n.end\n"
     set dir [file join $work $name]
     suksize::spice::prepare $dir $deck
     set figures [suksize::figures [dict get [suksize::spice::run_all [list [list $name $dir]] 1 0] $name]]
@@ -46,7 +46,7 @@ test slew-falling-slower "a slower fall is the least, read from either output" -
 } -result {{60.0 30.0 30.0} {60.0 30.0 30.0}}
 
 test slew-no-step "an output that never steps gives no slew rate" -body {
-    set deck "* no step\nVOUTP outp 0 0.8\nVOUTN outn 0 0.8\n.control\n[suksize::benches::slew_control].endc\n.end\n"
+    set deck "* no step\nVOUTP outp 0 0.8\nVOUTN outn 0 0.8\n.control\n[suksize::cells::ota::slew_control].endc\n.end\n"
     set dir [file join $work flat]
     suksize::spice::prepare $dir $deck
     catch {suksize::spice::run_all [list [list flat $dir]] 1 0} log

@@ -104,12 +104,12 @@ test kit-drops-drift "ngspice gives res_xhigh_po the same value at -40 C and 125
 # At ss, 125 C with low resistors and MiM the kit gives 1700 ohm/sq with heads 12.5 % low, and
 # 1.78 fF/um2 with 0.055 um of growth. The bench's code must be the rule's code for that ratio.
 test bench-code-hand "the bench picks the rule's code at ss, 125 C, low RC" -body {
-    set setup [suksize::benches::setup $design]
+    set setup [suksize::cells::ota::setup $design]
     set dir [file join build test trim]
     file delete -force $dir
     set netlist [file join $dir ota.spice]
-    suksize::write_file $netlist [suksize::ota::netlist [suksize::read_file tests/cases/ota_sizes_probe.tcl]]
-    set deck [suksize::benches::standalone [suksize::benches::deck ota_op $setup] {ss 125 1.62 low low} $netlist]
+    suksize::write_file $netlist [suksize::cell::netlist ota [suksize::read_file tests/cases/ota_sizes_probe.tcl]]
+    set deck [suksize::benches::standalone [suksize::cells::ota::deck ota_op $setup] {ss 125 1.62 low low} $netlist]
     set figures [suksize::spice::figures_of trim [file join $dir run] $deck]
 
     set resistor [suksize::size::xres_size 50e3]
@@ -127,11 +127,11 @@ test bench-code-hand "the bench picks the rule's code at ss, 125 C, low RC" -bod
 # At tt and 27 C the ratio is 1, which needs 2.27 units: the rule takes 3, where rounding to
 # the nearest unit would take 2, so the deck's rule and the tool's must agree on the sense.
 test bench-code-nominal "the bench picks the rule's code at tt, 27 C" -body {
-    set setup [suksize::benches::setup $design]
+    set setup [suksize::cells::ota::setup $design]
     set dir [file join build test trim]
     set netlist [file join $dir ota.spice]
-    suksize::write_file $netlist [suksize::ota::netlist [suksize::read_file tests/cases/ota_sizes_probe.tcl]]
-    set deck [suksize::benches::standalone [suksize::benches::deck ota_op $setup] {tt 27 1.8 nom nom} $netlist]
+    suksize::write_file $netlist [suksize::cell::netlist ota [suksize::read_file tests/cases/ota_sizes_probe.tcl]]
+    set deck [suksize::benches::standalone [suksize::cells::ota::deck ota_op $setup] {tt 27 1.8 nom nom} $netlist]
     set figures [suksize::spice::figures_of trim_nominal [file join $dir nominal] $deck]
     list [expr {abs([dict get $figures rc_ratio] - 1) < 0.01}] \
         [expr {int([dict get $figures trim_code])}] [suksize::trim::code $bank [dict get $figures rc_ratio]]

@@ -98,8 +98,8 @@ proc suksize::cost::count {path} {
         if {$first eq ".subckt"} {
             if {[string tolower [lindex $words 1]] eq "ota"} {
                 set ports [string toupper [lrange $words 2 end]]
-                if {$ports ne $suksize::ota::ports} {
-                    suksize::fail "[suksize::relative $path]: subcircuit ota has ports '[lrange $words 2 end]', not '$suksize::ota::ports'"
+                if {$ports ne [suksize::cell::get ota ports]} {
+                    suksize::fail "[suksize::relative $path]: subcircuit ota has ports '[lrange $words 2 end]', not '[suksize::cell::get ota ports]'"
                 }
                 set inside 1
                 set found 1
@@ -257,15 +257,15 @@ proc suksize::cost::deck {setup netlist step span} {
         foreach {positive negative value} $inputs {
             set resistor [suksize::size::xres_size $value]
             incr index
-            lappend lines [suksize::ota::spice_line R${stage}${index}P xres [list $positive s${stage}p 0] $resistor]
-            lappend lines [suksize::ota::spice_line R${stage}${index}N xres [list $negative s${stage}n 0] $resistor]
+            lappend lines [suksize::cell::spice_line R${stage}${index}P xres [list $positive s${stage}p 0] $resistor]
+            lappend lines [suksize::cell::spice_line R${stage}${index}N xres [list $negative s${stage}n 0] $resistor]
         }
-        lappend lines [suksize::ota::spice_line C${stage}P mim [list s${stage}n x${stage}p] $size]
-        lappend lines [suksize::ota::spice_line C${stage}N mim [list s${stage}p x${stage}n] $size]
+        lappend lines [suksize::cell::spice_line C${stage}P mim [list s${stage}n x${stage}p] $size]
+        lappend lines [suksize::cell::spice_line C${stage}N mim [list s${stage}p x${stage}n] $size]
         if {$stage > 1} {
             set leak [suksize::size::xres_size [expr {$leak_ratio * [dict get $setup r_next]}]]
-            lappend lines [suksize::ota::spice_line R${stage}LP xres [list s${stage}n x${stage}p 0] $leak]
-            lappend lines [suksize::ota::spice_line R${stage}LN xres [list s${stage}p x${stage}n 0] $leak]
+            lappend lines [suksize::cell::spice_line R${stage}LP xres [list s${stage}n x${stage}p 0] $leak]
+            lappend lines [suksize::cell::spice_line R${stage}LN xres [list s${stage}p x${stage}n 0] $leak]
         }
         lappend lines "XA$stage vdd 0 s${stage}p s${stage}n x${stage}p x${stage}n vcm ibn$stage ota"
         foreach node [list s${stage}p s${stage}n x${stage}p x${stage}n] {

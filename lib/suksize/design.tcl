@@ -8,7 +8,7 @@ proc suksize::design::read {path {required {design loop network ota}}} {
     set text [suksize::read_file $path]
     set interp [interp create -safe]
     set design [dict create file $path]
-    foreach command {design loop coefficients network scaling ota} {
+    foreach command [concat {design loop coefficients network scaling} [suksize::cell::types]] {
         $interp alias $command suksize::design::collect $command
     }
     variable collected [dict create]
@@ -35,18 +35,21 @@ proc suksize::design::collect {command args} {
             }
             dict set collected design [lindex $args 0]
         }
-        ota {
-            if {[llength $args] != 2} {
-                error "usage: ota NAME {key value ...}"
-            }
-            lassign $args name body
-            dict set collected ota $name [check_pairs ota $body]
-        }
-        default {
+        loop - coefficients - network - scaling {
             if {[llength $args] != 1} {
                 error "usage: $command {key value ...}"
             }
             dict set collected $command [check_pairs $command [lindex $args 0]]
+        }
+        default {
+            if {[llength $args] != 2} {
+                error "usage: $command NAME {key value ...}"
+            }
+            lassign $args name body
+            if {[dict exists $collected $command $name]} {
+                error "$command $name is given twice"
+            }
+            dict set collected $command $name [check_pairs $command $body]
         }
     }
     return

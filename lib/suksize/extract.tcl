@@ -1,24 +1,21 @@
 namespace eval suksize::extract {
-    # Drawn cells and the variable that holds each one's port order
-    variable cells {
-        ota ::suksize::ota::ports
-    }
-
     variable magic_timeout 600
 }
 
 # COMMAND LINE
 
 proc suksize::extract::main {args} {
-    variable cells
-    if {[llength $args] != 1} {
-        suksize::fail "usage: suksize extract DESIGN"
+    if {[llength $args] ni {1 2}} {
+        suksize::fail "usage: suksize extract DESIGN ?CELL?"
     }
-    set design [suksize::design::read [suksize::design_file [lindex $args 0]] {design}]
+    lassign $args design_arg only
+    set design [suksize::design::read [suksize::design_file $design_arg] {design}]
     set name [dict get $design design]
-    foreach {cell ports} $cells {
+    foreach entry [suksize::cell::chosen $design $only] {
+        lassign $entry type cell
         set dir [file join $suksize::root build $name $cell]
-        set result [cell $cell [file join $dir $cell.gds] [set $ports] [file join $dir ${cell}_merged.spice]]
+        set ports [suksize::cell::get $type ports]
+        set result [cell $cell [file join $dir $cell.gds] $ports [file join $dir ${cell}_merged.spice]]
         puts [format "%s: %d devices merged from %d, %.1f fF of wiring; wrote %s" $cell \
             [dict get $result devices] [dict get $result drawn] [expr {[dict get $result farads] * 1e15}] \
             [suksize::relative [dict get $result path]]]

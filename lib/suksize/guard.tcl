@@ -1,25 +1,22 @@
 namespace eval suksize::guard {
     variable rule [file join $suksize::root rules guard_rings.tcl]
     variable magic_timeout 300
-
-    # Namespaces that hold each drawn cell's name and guard marks
-    variable cells {suksize::layout}
 }
 
 # COMMAND LINE
 
 proc suksize::guard::main {args} {
-    variable cells
-    if {[llength $args] != 1} {
-        suksize::fail "usage: suksize guard DESIGN"
+    if {[llength $args] ni {1 2}} {
+        suksize::fail "usage: suksize guard DESIGN ?CELL?"
     }
-    set design [suksize::design::read [suksize::design_file [lindex $args 0]]]
+    lassign $args design_arg only
+    set design [suksize::design::read [suksize::design_file $design_arg]]
     set failed {}
-    foreach space $cells {
-        set cell [set ${space}::cell]
+    foreach entry [suksize::cell::chosen $design $only] {
+        lassign $entry type cell
         set dir [suksize::build_dir [dict get $design design] $cell]
         set gds [file join $dir $cell.gds]
-        set result [run_rule $gds $cell [set ${space}::guards] [file join $dir guard]]
+        set result [run_rule $gds $cell [suksize::cell::get $type guards] [file join $dir guard]]
         set report [file join $dir guard_rings.txt]
         suksize::write_file $report [report $cell $gds $result]
         puts "wrote [suksize::relative $report]"

@@ -1,46 +1,17 @@
 namespace eval suksize::layout {
-    variable cell ota
-
-    # Rows from the bottom up, groups left to right. quad: rows ABBA and BAAB with dummies at
-    # both ends; pair: ABBA; mirror: units split evenly about the group's centre; series: as listed.
-    # A group that folds takes an even number of rows, and each two of them face each other across
-    # one shared channel: the upper one is turned over and set half a unit along.
-    variable floorplan {
-        {nmos {mirror M0 M9 MB}}
-        {nmos {pair M7 M8} {mirror M13}}
-        {nmos {quad M1A M1B MD1}}
-        {xres {series RZA R1A RCA RCB R1B RZB}}
-        {nmos {pair M6A M6B}}
-        {pmos {pair M5A M5B} {pair M3A M3B}}
-        {pmos {pair M10 M11} {mirror M12}}
-        {mim  {series CSA CCA CCB CSB}}
-    }
-
-    # Guard rings as {tap net row kinds}, checked by rules/guard_rings.tcl. A p-tap ring encloses
-    # the whole cell; each n-well has an n-tap ring of its own round the devices in it.
-    variable guards {
-        {p VSS {nmos xres mim pmos}}
-        {n VDD {pmos}}
-    }
-
-    # Transistors whose drains go up in their group's first row; the others' go down. Split ones
-    # take their gates and sources to the other side, the rest their gates alone, so that the
-    # stage-1 and output nodes share no channel with the tail or a supply.
-    variable drains_up {M1A M1B MD1 M6A M6B M5A M5B}
-    variable split {M1A M1B MD1 M6A M6B M3A M3B}
-
-    # Resistors drawn with their second terminal at the bottom
-    variable turned {RCA RCB}
-
-    # Trunk column, from the cell's edge in; * stands for the inner nets that need a trunk. The
-    # supplies shield the inputs from each other and from the outputs. The second net of each
-    # mirrored pair takes the same place in a column on the right, and the B halves of series
-    # groups are drawn mirrored, so that matched nets route alike.
-    variable column {INP VDD INN VSS IBN VCM * OUTP za o1a}
-    variable mirrored {OUTP OUTN za zb o1a o1b}
-
-    # Nets kept further from their neighbours, on tracks and trunks
-    variable quiet {o1a o1b OUTP OUTN za zb}
+    # The cell that the procs below draw, set by bind: its name, ports, devices, floorplan,
+    # guard rings and wiring hints (see a cell file for what each one means).
+    variable cell ""
+    variable ports {}
+    variable devices {}
+    variable floorplan {}
+    variable guards {}
+    variable drains_up {}
+    variable split {}
+    variable turned {}
+    variable column {}
+    variable mirrored {}
+    variable quiet {}
 
     # Fold limits (um)
     variable row_limit 28.0
@@ -85,24 +56,51 @@ namespace eval suksize::layout {
 # COMMAND LINE
 
 proc suksize::layout::main {args} {
-    variable cell
-    lassign [suksize::ota::sizes_from_command layout $args] design dir sizes
+    lassign [suksize::cell::from_command layout $args] design cells
+    foreach entry $cells {
+        lassign $entry type cell dir sizes
+        bind $type $cell
+        set script [file join $dir ${cell}_layout.tcl]
+        suksize::write_file $script [magic_script $sizes]
+        run_magic $dir [file tail $script]
+        puts "wrote [suksize::relative [file join $dir $cell.gds]] and [suksize::relative [file join $dir $cell.mag]]"
+    }
+}
 
-    set script [file join $dir ${cell}_layout.tcl]
-    suksize::write_file $script [magic_script $sizes]
-    run_magic $dir [file tail $script]
-    puts "wrote [suksize::relative [file join $dir $cell.gds]] and [suksize::relative [file join $dir $cell.mag]]"
+# Point the procs below at one cell.
+proc suksize::layout::bind {type {name ""}} {
+    variable cell [expr {$name eq "" ? $type : $name}]
+    variable ports [suksize::cell::get $type ports]
+    variable devices [suksize::cell::get $type devices]
+    variable floorplan [suksize::cell::get $type floorplan]
+    variable guards [suksize::cell::get $type guards]
+    dict for {key value} [suksize::cell::wiring $type] {
+        variable $key $value
+    }
+    foreach row_spec $floorplan {
+        set groups [lassign $row_spec kind]
+        if {$kind ni {nmos pmos xres mim}} {
+            suksize::fail "the floorplan of $type has a row of unknown kind '$kind'"
+        }
+        foreach group $groups {
+            foreach name [lrange $group 1 end] {
+                device_nets $name
+            }
+        }
+    }
 }
 
 # FLOORPLAN
 
 proc suksize::layout::device_nets {name} {
-    foreach {device kind nets} $suksize::ota::devices {
+    variable cell
+    variable devices
+    foreach {device kind nets} $devices {
         if {$device eq $name} {
             return [list $kind $nets]
         }
     }
-    suksize::fail "the floorplan names $name, which the op-amp does not have"
+    suksize::fail "the floorplan of $cell names $name, which the cell does not have"
 }
 
 proc suksize::layout::number_tag {value} {
@@ -138,7 +136,7 @@ proc suksize::layout::unit_of {name sizes} {
     set kind [dict get $size kind]
     set w [dict get $size w]
     set l [dict get $size l]
-    set device [suksize::ota::kit_name $kind $w]
+    set device [suksize::cell::kit_name $kind $w]
     switch -- $kind {
         nfet - pfet {
             set count [fingers $name $sizes]
@@ -269,8 +267,9 @@ proc suksize::layout::quad_rows {first second dummy sizes limit} {
 }
 
 # Dummies that the cross-quad needs: one single finger at each end of each of its rows
-proc suksize::layout::quad_dummies {sizes} {
-    return [expr {2 * [quad_fold M1A $sizes [fixed_width $sizes]]}]
+proc suksize::layout::quad_dummies {type first sizes} {
+    bind $type
+    return [expr {2 * [quad_fold $first $sizes [fixed_width $sizes]]}]
 }
 
 # Widest row that cannot fold; the kit's MiM cell is about 1.9 um wider than its plate
@@ -356,7 +355,8 @@ proc suksize::layout::plan {sizes} {
         }
         lappend rows {*}$built
     }
-    foreach {name kind nets} $suksize::ota::devices {
+    variable devices
+    foreach {name kind nets} $devices {
         if {$name ni $placed} {
             suksize::fail "the floorplan does not place $name"
         }
@@ -574,7 +574,8 @@ proc suksize::layout::right_column {} {
 proc suksize::layout::trunks {channels} {
     variable column
     set right_column [right_column]
-    foreach port $suksize::ota::ports {
+    variable ports
+    foreach port $ports {
         if {$port ni $column && $port ni $right_column} {
             suksize::fail "port $port has no place in the layout's trunk columns"
         }
@@ -597,7 +598,7 @@ proc suksize::layout::trunks {channels} {
         foreach net $listed {
             if {$net eq "*"} {
                 lappend nets {*}$inner
-            } elseif {[dict exists $seen $net] || $net in $suksize::ota::ports} {
+            } elseif {[dict exists $seen $net] || $net in $ports} {
                 lappend nets $net
             }
         }
@@ -659,13 +660,14 @@ proc suksize::layout::proc_text {name} {
 
 proc suksize::layout::magic_script {sizes} {
     variable cell
+    variable ports
     variable rules
     variable quiet
     variable mirrored
     set rows [centre_rows [plan $sizes]]
     set channels [channels $rows]
     lassign [trunks $channels] left right
-    set text "# Op-amp layout, written by bin/suksize layout; run in Magic with the sky130A rc file.\n\n"
+    set text "# Layout of $cell, written by bin/suksize layout; run in Magic with the sky130A rc file.\n\n"
     append text "namespace eval suksize::layout::magic [list [list variable rules [dict replace $rules quiet $quiet mirrored $mirrored]]]\n\n"
     foreach name [lsort [info procs ::suksize::layout::magic::*]] {
         append text [proc_text $name] \n
@@ -695,7 +697,7 @@ proc suksize::layout::magic_script {sizes} {
     append text "}\n\n"
     append text "# TRUNKS AND PORTS\n"
     append text "set trunks [list [dict create left $left right $right]]\n"
-    append text "set ports [list $suksize::ota::ports]\n\n"
+    append text "set ports [list $ports]\n\n"
     append text "# BUILD\n"
     append text "if {\[catch {suksize::layout::magic::build [list $cell] \$units \$rows \$channels \$trunks \$ports} message\]} {\n"
     append text "    puts stderr \"layout failed: \$message\"\n"

@@ -1,16 +1,10 @@
 namespace eval suksize::schematic {
-    variable cell ota
-
     # Pin name and offset of each kit symbol, unrotated, in the order xschem netlists them
     variable pins {
         nfet {D {20 -30} G {-20 0} S {20 30} B {20 0}}
         pfet {D {20 30} G {-20 0} S {20 -30} B {20 0}}
         xres {M {0 30} P {0 -30} B {-20 0}}
         mim  {c0 {0 -30} c1 {0 30}}
-    }
-
-    variable directions {
-        VDD iopin VSS iopin INP ipin INN ipin OUTP opin OUTN opin VCM ipin IBN ipin
     }
 
     # Placement grid
@@ -26,31 +20,32 @@ namespace eval suksize::schematic {
 # COMMAND LINE
 
 proc suksize::schematic::main {args} {
-    variable cell
-    lassign [suksize::ota::sizes_from_command schematic $args] design dir sizes
+    lassign [suksize::cell::from_command schematic $args] design cells
+    foreach entry $cells {
+        lassign $entry type cell dir sizes
+        set schematic [file join $dir $cell.sch]
+        suksize::write_file $schematic [drawing $type $sizes]
+        puts "wrote [suksize::relative $schematic]"
 
-    set schematic [file join $dir $cell.sch]
-    suksize::write_file $schematic [drawing $sizes]
-    puts "wrote [suksize::relative $schematic]"
-
-    set spice [netlist $schematic]
-    set extras [check_netlist [suksize::read_file $spice] $sizes]
-    puts "wrote [suksize::relative $spice]"
-    dict for {model keys} $extras {
-        puts "  $model: kit symbol adds [join $keys {, }]"
+        set spice [netlist $schematic]
+        set extras [check_netlist [suksize::read_file $spice] $type $cell $sizes]
+        puts "wrote [suksize::relative $spice]"
+        dict for {model keys} $extras {
+            puts "  $model: kit symbol adds [join $keys {, }]"
+        }
     }
 }
 
 # DRAWING
 
 # Devices grouped per kind, matched pairs and A/B siblings kept together
-proc suksize::schematic::groups {} {
+proc suksize::schematic::groups {type} {
     set kinds [dict create]
-    foreach {name kind nets} $suksize::ota::devices {
+    foreach {name kind nets} [suksize::cell::get $type devices] {
         dict set kinds $name $kind
     }
     set partner [dict create]
-    foreach pair $suksize::ota::matched {
+    foreach pair [suksize::cell::get $type matched] {
         lassign $pair first second
         dict set partner $first $second
         dict set partner $second $first
@@ -87,7 +82,7 @@ proc suksize::schematic::groups {} {
 }
 
 proc suksize::schematic::symbol {kind width} {
-    set model [string map {sky130_fd_pr__ {}} [suksize::ota::kit_name $kind $width]]
+    set model [string map {sky130_fd_pr__ {}} [suksize::cell::kit_name $kind $width]]
     return [list sky130_fd_pr/$model.sym $model]
 }
 
@@ -134,9 +129,9 @@ proc suksize::schematic::stub {x y dx dy net labels} {
         "C {lab_pin.sym} $x2 $y2 $rot $flip {name=l$labels sig_type=std_logic lab=$net}"]
 }
 
-proc suksize::schematic::drawing {sizes} {
+proc suksize::schematic::drawing {type sizes} {
     variable pins
-    variable directions
+    set directions [suksize::cell::get $type directions]
     variable pitch_x
     variable pitch_y
     variable columns
@@ -150,9 +145,9 @@ proc suksize::schematic::drawing {sizes} {
     # Ports in subcircuit order
     set y 0
     set count 0
-    foreach port $suksize::ota::ports {
+    foreach port [suksize::cell::get $type ports] {
         if {![dict exists $directions $port]} {
-            suksize::fail "no pin direction for op-amp port $port"
+            suksize::fail "no pin direction for port $port of $type"
         }
         incr count
         lappend lines "C {[dict get $directions $port].sym} -400 $y 0 0 {name=p$count lab=$port}"
@@ -161,12 +156,12 @@ proc suksize::schematic::drawing {sizes} {
 
     # Devices
     set nets [dict create]
-    foreach {name kind device_nets} $suksize::ota::devices {
+    foreach {name kind device_nets} [suksize::cell::get $type devices] {
         dict set nets $name $device_nets
     }
     set labels 0
     set row 0
-    foreach {kind list} [groups] {
+    foreach {kind list} [groups $type] {
         if {[llength $list] == 0} {
             continue
         }
@@ -250,17 +245,16 @@ proc suksize::schematic::netlist {schematic} {
     return $spice
 }
 
-# Fail unless the netlist holds the op-amp exactly as suksize::ota::netlist draws it.
+# Fail unless the netlist holds the cell exactly as suksize::cell::netlist draws it.
 # Return, per model, the parameters the kit symbols add.
-proc suksize::schematic::check_netlist {text sizes} {
-    variable cell
+proc suksize::schematic::check_netlist {text type cell sizes} {
     if {[regexp -line {^\*.*IS MISSING.*$} $text line]} {
         suksize::fail "xschem netlist: [string trim $line]"
     }
     if {![regexp -line "^\\.subckt $cell\\M" $text]} {
         suksize::fail "xschem netlist has no .subckt $cell"
     }
-    set reference [parse_subckt [suksize::ota::netlist $sizes $cell] reference]
+    set reference [parse_subckt [suksize::cell::netlist $type $sizes $cell] reference]
     set actual [parse_subckt $text "xschem netlist"]
     lassign [compare $reference $actual] differences extras
     if {[llength $differences] > 0} {

@@ -155,9 +155,10 @@ proc suksize::figures {text} {
     return $result
 }
 
-foreach part {design spice loop sim spectrum ota tables trim study size schematic benches layout extract guard cost} {
+foreach part {design cell spice loop sim spectrum tables trim study size schematic benches layout extract guard cost} {
     source [file join $suksize::libdir $part.tcl]
 }
 unset part
+suksize::cell::load_all
 
 package provide suksize 0.1

@@ -75,7 +75,7 @@ proc suksize::trim::resistor_drift {temp} {
 proc suksize::trim::bench_devices {bank} {
     variable sample_side
     set resistor [suksize::size::xres_size [dict get $bank r_in]]
-    set model [suksize::ota::kit_name xres [dict get $resistor w]]
+    set model [suksize::cell::kit_name xres [dict get $resistor w]]
     return [format {* trim sample: an input resistor and a MiM unit of the first integrator
 XRSAMPLE rsample 0 0 %s L=%s
 IRSAMPLE 0 rsample 1u

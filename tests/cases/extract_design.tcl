@@ -1,3 +1,5 @@
 design extract_test
 
-# The extract command reads only the design name; tests/extract.test puts the layout under build/extract_test/ota.
+# The extract command reads the design name and its cells; tests/extract.test puts the layout
+# under build/extract_test/ota.
+ota ota {}

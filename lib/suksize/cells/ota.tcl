@@ -1,0 +1,859 @@
+namespace eval suksize::cells::ota {
+    namespace path ::suksize::size
+
+    variable ports {VDD VSS INP INN OUTP OUTN VCM IBN}
+    variable directions {
+        VDD iopin VSS iopin INP ipin INN ipin OUTP opin OUTN opin VCM ipin IBN ipin
+    }
+
+    # name kind nets; nets are d g s b for transistors, r0 r1 sub for resistors, top bottom for MiM
+    variable devices {
+        MB   nfet {IBN IBN VSS VSS}
+        M0   nfet {tail IBN VSS VSS}
+        M1A  nfet {o1a INP tail VSS}
+        M1B  nfet {o1b INN tail VSS}
+        MD1  nfet {VSS VSS VSS VSS}
+        M3A  pfet {o1a cm1 VDD VDD}
+        M3B  pfet {o1b cm1 VDD VDD}
+        R1A  xres {o1a cm1 VSS}
+        R1B  xres {o1b cm1 VSS}
+        M5A  pfet {OUTP o1a VDD VDD}
+        M5B  pfet {OUTN o1b VDD VDD}
+        M6A  nfet {OUTP ncm VSS VSS}
+        M6B  nfet {OUTN ncm VSS VSS}
+        RZA  xres {o1a za VSS}
+        RZB  xres {o1b zb VSS}
+        CCA  mim  {za OUTP}
+        CCB  mim  {zb OUTN}
+        RCA  xres {OUTP cms VSS}
+        RCB  xres {OUTN cms VSS}
+        CSA  mim  {OUTP cms}
+        CSB  mim  {OUTN cms}
+        M9   nfet {tail2 IBN VSS VSS}
+        M7   nfet {d7 cms tail2 VSS}
+        M8   nfet {d8 VCM tail2 VSS}
+        M10  pfet {d7 d7 VDD VDD}
+        M11  pfet {d8 d8 VDD VDD}
+        M12  pfet {ncm d7 VDD VDD}
+        M13  nfet {ncm ncm VSS VSS}
+    }
+
+    # Pairs that must match; the layout draws them interleaved.
+    variable matched {{M1A M1B} {M3A M3B} {M5A M5B} {M6A M6B} {M7 M8} {M10 M11}}
+
+    # Sizing choices; a design may override any of them in its ota section.
+    variable choices {
+        l_pair 0.5   gm_id_pair 21
+        l_load 0.35  gm_id_second 10
+        l_sink 0.5   gm_id_sink 10
+        l_bias 0.5   gm_id_bias 18
+        l_cmfb 0.5   gm_id_cmfb 18  gm_id_diode 10
+        pole_ratio 1.0  cc_ratio 1.0  ugb_margin 1.3
+        first_gain 250  sense_ratio 6  sense_cap 0.1e-12  zero_factor 2  zero_factor_max 2.5
+        wiring_stage1 50e-15  wiring_output 80e-15
+        w_unit_max 5  w_bias_max 12  w_total_max 2000  bias_units 2  cmfb_units 2
+        iterations 8
+    }
+
+    # Rows from the bottom up, groups left to right. quad: rows ABBA and BAAB with dummies at
+    # both ends; pair: ABBA; mirror: units split evenly about the group's centre; series: as listed.
+    # A group that folds takes an even number of rows, and each two of them face each other across
+    # one shared channel: the upper one is turned over and set half a unit along.
+    variable floorplan {
+        {nmos {mirror M0 M9 MB}}
+        {nmos {pair M7 M8} {mirror M13}}
+        {nmos {quad M1A M1B MD1}}
+        {xres {series RZA R1A RCA RCB R1B RZB}}
+        {nmos {pair M6A M6B}}
+        {pmos {pair M5A M5B} {pair M3A M3B}}
+        {pmos {pair M10 M11} {mirror M12}}
+        {mim  {series CSA CCA CCB CSB}}
+    }
+
+    # Guard rings as {tap net row kinds}, checked by rules/guard_rings.tcl. A p-tap ring encloses
+    # the whole cell; each n-well has an n-tap ring of its own round the devices in it.
+    variable guards {
+        {p VSS {nmos xres mim pmos}}
+        {n VDD {pmos}}
+    }
+
+    # drains_up: transistors whose drains go up in their group's first row; the others' go down.
+    # split: those that take their gates and sources to the other side, the rest their gates
+    # alone, so that the stage-1 and output nodes share no channel with the tail or a supply.
+    # turned: resistors drawn with their second terminal at the bottom.
+    # column: the trunk column from the cell's edge in, where * stands for the inner nets that
+    # need a trunk. The supplies shield the inputs from each other and from the outputs.
+    # mirrored: the second net of each pair takes the same place in a column on the right, and
+    # the B halves of series groups are drawn mirrored, so that matched nets route alike.
+    # quiet: nets kept further from their neighbours, on tracks and trunks.
+    variable wiring {
+        drains_up {M1A M1B MD1 M6A M6B M5A M5B}
+        split     {M1A M1B MD1 M6A M6B M3A M3B}
+        turned    {RCA RCB}
+        column    {INP VDD INN VSS IBN VCM * OUTP za o1a}
+        mirrored  {OUTP OUTN za zb o1a o1b}
+        quiet     {o1a o1b OUTP OUTN za zb}
+    }
+
+    variable bench_names {ota_ac ota_noise ota_op ota_slew}
+
+    # Slew bench: an inverting stage of gain -1 around VCM, stepped by step_v a side at 20 ns
+    # and back at 70 ns. Each output's slope is read between 20 % and 80 % of its own settled step.
+    variable slew {step_v 0.4 r_feedback 50e3 rise 50e-12 at 20e-9 back 70e-9 stop 120e-9}
+}
+
+# SIZING
+
+proc suksize::cells::ota::settings {spec} {
+    variable choices
+    set settings $choices
+    dict for {key value} $spec {
+        if {[dict exists $choices $key]} {
+            dict set settings $key [suksize::number $value "ota setting $key"]
+        }
+    }
+    return $settings
+}
+
+proc suksize::cells::ota::require {spec key} {
+    if {![dict exists $spec $key]} {
+        suksize::fail "ota section lacks $key"
+    }
+    return [suksize::number [dict get $spec $key] "ota value $key"]
+}
+
+# Read and check what the op-amp must meet.
+proc suksize::cells::ota::targets {design {name ota}} {
+    set spec [dict get $design ota $name]
+    set targets [dict create]
+    foreach key {ugb_min pm_min gain_min noise_max current_max pair_gm_id_min sat_margin ibias} {
+        dict set targets $key [require $spec $key]
+    }
+    foreach key {ugb_min gain_min noise_max current_max pair_gm_id_min ibias} {
+        if {[dict get $targets $key] <= 0} {
+            suksize::fail "ota $key must be positive"
+        }
+    }
+    set pm [dict get $targets pm_min]
+    if {$pm <= 0 || $pm >= 90} {
+        suksize::fail "a phase margin of $pm degrees cannot be met by a two-stage Miller op-amp"
+    }
+    foreach key {sizing_corner pair_gm_id_corner check_corners} {
+        if {![dict exists $spec $key]} {
+            suksize::fail "ota section lacks $key"
+        }
+    }
+    set corners [list [dict get $spec sizing_corner] [dict get $spec pair_gm_id_corner] {*}[dict get $spec check_corners]]
+    foreach corner $corners {
+        if {[llength $corner] ni {3 5} || [lindex $corner 0] ni {tt ss ff}
+                || ![string is double -strict [lindex $corner 1]] || ![string is double -strict [lindex $corner 2]]
+                || ([llength $corner] == 5 && ([lindex $corner 3] ni {nom low high} || [lindex $corner 4] ni {nom low high}))} {
+            suksize::fail "corner '$corner' is not {tt|ss|ff temperature vdd ?res cap?}"
+        }
+    }
+    dict set targets sizing_corner [dict get $spec sizing_corner]
+    if {![dict exists $spec pair_gm_id_corner]} {
+        suksize::fail "ota section lacks pair_gm_id_corner"
+    }
+    dict set targets pair_gm_id_corner [dict get $spec pair_gm_id_corner]
+    dict set targets check_corners [dict get $spec check_corners]
+    foreach key {verify_processes verify_temps verify_vdds verify_ibias} {
+        if {![dict exists $spec $key] || [llength [dict get $spec $key]] == 0} {
+            suksize::fail "ota section lacks $key"
+        }
+        dict set targets $key [dict get $spec $key]
+    }
+    foreach process [dict get $targets verify_processes] {
+        if {[llength $process] != 3 || [lindex $process 0] ni {tt ss ff sf fs}
+                || [lindex $process 1] ni {nom low high} || [lindex $process 2] ni {nom low high}} {
+            suksize::fail "verify process '$process' is not {process res cap}"
+        }
+    }
+    foreach value [concat [dict get $targets verify_temps] [dict get $targets verify_vdds]] {
+        suksize::number $value "verify temperature or supply"
+    }
+    foreach value [dict get $targets verify_ibias] {
+        if {[suksize::number $value "verify bias current"] <= 0} {
+            suksize::fail "verify bias current must be positive, not $value"
+        }
+    }
+    set ibias [dict get $targets ibias]
+    set low [tcl::mathfunc::min {*}[dict get $targets verify_ibias]]
+    set high [tcl::mathfunc::max {*}[dict get $targets verify_ibias]]
+    if {$low > $ibias || $high < $ibias} {
+        suksize::fail "verify bias currents [dict get $targets verify_ibias] do not hold the nominal $ibias"
+    }
+    dict set targets ibias_low $low
+    dict set targets ibias_high $high
+    dict set targets vcm [suksize::design::value $design {network vcm}]
+    dict set targets settings [settings $spec]
+    return $targets
+}
+
+# Split every unit wider than the limit into equal fingers, keeping each mirror group's ratios.
+# The bias mirror has its own, wider limit, because its units are many and carry no signal.
+proc suksize::cells::ota::split_units {sizes limit {bias_limit ""}} {
+    if {$bias_limit eq ""} {
+        set bias_limit $limit
+    }
+    set groups {{MB M0 M9} {M1A M1B MD1} {M3A M3B M5A M5B} {M6A M6B M13} {M7 M8} {M10 M11 M12}}
+    foreach group $groups {
+        set limit_here [expr {$group eq {MB M0 M9} ? $bias_limit : $limit}]
+        set width [dict get $sizes [lindex $group 0] w]
+        set fingers [expr {int(ceil(double($width) / $limit_here - 1e-9))}]
+        if {$fingers <= 1} {
+            continue
+        }
+        foreach device $group {
+            dict set sizes $device w [grid [expr {double($width) / $fingers}]]
+            dict set sizes $device m [expr {[dict get $sizes $device m] * $fingers}]
+        }
+    }
+    return $sizes
+}
+
+# Drain current of every transistor as the mirrors set it, from the sizes alone.
+proc suksize::cells::ota::currents_of {sizes ibias} {
+    foreach device {MB M0 M9 M3A M5A M6A M13 M10 M12} {
+        if {![dict exists $sizes $device m]} {
+            suksize::fail "sizes lack $device"
+        }
+    }
+    set m [dict create]
+    foreach device [dict keys $sizes] {
+        if {[dict exists $sizes $device m]} {
+            dict set m $device [dict get $sizes $device m]
+        }
+    }
+    set tail [expr {$ibias * [dict get $m M0] / [dict get $m MB]}]
+    set tail2 [expr {$ibias * [dict get $m M9] / [dict get $m MB]}]
+    set pair [expr {$tail / 2.0}]
+    set second [expr {$pair * [dict get $m M5A] / [dict get $m M3A]}]
+    set cmfb [expr {$tail2 / 2.0}]
+    set mirror [expr {$cmfb * [dict get $m M12] / [dict get $m M10]}]
+    return [dict create MB $ibias M0 $tail M9 $tail2 \
+        M1A $pair M1B $pair M3A $pair M3B $pair M5A $second M5B $second \
+        M7 $cmfb M8 $cmfb M10 $cmfb M11 $cmfb M12 $mirror M13 $mirror \
+        M6A [expr {$mirror * [dict get $m M6A] / [dict get $m M13]}] \
+        M6B [expr {$mirror * [dict get $m M6A] / [dict get $m M13]}]]
+}
+
+# Node voltages of the op-amp at one corner from the tables, and each device's Vds and Vdsat.
+proc suksize::cells::ota::table_margins {sizes currents corner vcm} {
+    lassign $corner process temp vdd
+    set n [handle nfet_01v8 $corner]
+    set p [handle pfet_01v8 $corner]
+    set vcm [suksize::number $vcm "VCM"]
+    set margins [dict create]
+
+    # bias diode and mirrors
+    set vgs_bias [vgs_of $n MB $sizes [dict get $currents MB] 0.6 0]
+    set vdsat_bias [dict get [suksize::tables::point $n [dict get $sizes MB l] $vgs_bias $vgs_bias 0] vdsat]
+    dict set margins MB [list $vgs_bias $vdsat_bias]
+
+    # input pair and tail, with body effect
+    lassign [source_node $n M1A $sizes [dict get $currents M1A] $vcm $corner "input pair"] tail vgs1
+    dict set margins M0 [list $tail [vdsat_of $n M0 $sizes $vgs_bias $tail 0]]
+
+    # first-stage loads set the stage-1 output
+    set vsg3 [vgs_of $p M3A $sizes [dict get $currents M3A] 0.9 0]
+    set stage1 [expr {$vdd - $vsg3}]
+    dict set margins M3A [list $vsg3 [vdsat_of $p M3A $sizes $vsg3 $vsg3 0]]
+    dict set margins M3B [dict get $margins M3A]
+    set vds1 [expr {$stage1 - $tail}]
+    dict set margins M1A [list $vds1 [vdsat_of $n M1A $sizes $vgs1 [clip $vds1] $tail]]
+    dict set margins M1B [dict get $margins M1A]
+
+    # second stage with the output at VCM
+    set vsd5 [expr {$vdd - $vcm}]
+    dict set margins M5A [list $vsd5 [vdsat_of $p M5A $sizes $vsg3 $vsd5 0]]
+    dict set margins M5B [dict get $margins M5A]
+    set vgs13 [vgs_of $n M13 $sizes [dict get $currents M13] 0.6 0]
+    set vgs6 [vgs_of $n M6A $sizes [dict get $currents M5A] $vcm 0]
+    dict set margins M6A [list $vcm [vdsat_of $n M6A $sizes $vgs6 $vcm 0]]
+    dict set margins M6B [dict get $margins M6A]
+    dict set margins M13 [list $vgs13 [vdsat_of $n M13 $sizes $vgs13 $vgs13 0]]
+
+    # output CMFB
+    lassign [source_node $n M7 $sizes [dict get $currents M7] $vcm $corner "CMFB pair"] tail2 vgs7
+    dict set margins M9 [list $tail2 [vdsat_of $n M9 $sizes $vgs_bias $tail2 0]]
+    set vsg10 [vgs_of $p M10 $sizes [dict get $currents M10] 0.9 0]
+    dict set margins M10 [list $vsg10 [vdsat_of $p M10 $sizes $vsg10 $vsg10 0]]
+    dict set margins M11 [dict get $margins M10]
+    set vds7 [expr {$vdd - $vsg10 - $tail2}]
+    dict set margins M7 [list $vds7 [vdsat_of $n M7 $sizes $vgs7 [clip $vds7] $tail2]]
+    dict set margins M8 [dict get $margins M7]
+    set vsd12 [expr {$vdd - $vgs13}]
+    dict set margins M12 [list $vsd12 [vdsat_of $p M12 $sizes $vsg10 $vsd12 0]]
+    return $margins
+}
+
+# One pass from the tables: sizes and currents for a unity-gain frequency and pole ratio.
+proc suksize::cells::ota::first_cut {targets load omega pole_ratio} {
+    set s [dict get $targets settings]
+    set corner [dict get $targets sizing_corner]
+    set n [handle nfet_01v8 $corner]
+    set p [handle pfet_01v8 $corner]
+    set c_load [dict get $load c_load]
+    set r_load [dict get $load r_load]
+    set ibias [dict get $targets ibias]
+
+    # input pair: its current density gives the required gm/ID at the nominal corner, and
+    # the sizing corner's gm/ID at that density sets the current
+    set l_pair [dict get $s l_pair]
+    set gm_id [dict get $s gm_id_pair]
+    set nominal [dict get $targets pair_gm_id_corner]
+    set n_nominal [handle nfet_01v8 $nominal]
+    set peak [dict get [suksize::tables::max_gm_id $n_nominal $l_pair 0.4 0.2] gm_id]
+    if {$gm_id < [dict get $targets pair_gm_id_min]} {
+        suksize::fail "input pair gm/ID of $gm_id S/A is below the required [dict get $targets pair_gm_id_min] S/A"
+    }
+    if {$gm_id > $peak} {
+        suksize::fail "input pair gm/ID of $gm_id S/A is above the weak-inversion peak of [format %.1f $peak] S/A at [corner_name $nominal]"
+    }
+    set density [dict get [suksize::tables::point $n_nominal $l_pair \
+        [suksize::tables::vgs_for $n_nominal $l_pair gm_id $gm_id 0.4 0.2] 0.4 0.2] id_w]
+    set gm_id_here [dict get [suksize::tables::point $n $l_pair \
+        [suksize::tables::vgs_for $n $l_pair id_w $density 0.4 0.2] 0.4 0.2] gm_id]
+    set c_comp [expr {[dict get $s cc_ratio] * $c_load}]
+    set gm1 [expr {$omega * $c_comp}]
+
+    # tail current in whole bias units
+    set bias_units [expr {int([dict get $s bias_units])}]
+    set unit [expr {$ibias / $bias_units}]
+    set tail_units [expr {max(2, 2 * int(ceil($gm1 / $gm_id_here / $unit)))}]
+    set i1 [expr {$tail_units * $unit / 2.0}]
+    set gm1 [expr {$gm_id_here * $i1}]
+    set c_comp [expr {$gm1 / $omega}]
+
+    set width [expr {$i1 / $density}]
+    set w_max [dict get $s w_unit_max]
+    set pair_units [expr {4 * int(ceil($width / (4.0 * $w_max)))}]
+    set w_pair [grid [expr {$width / $pair_units}]]
+    if {$width > [dict get $s w_total_max]} {
+        suksize::fail "input pair needs [format %.0f $width] um, above the [dict get $s w_total_max] um limit"
+    }
+
+    set sizes [dict create]
+    set w_bias [unit_width $n [dict get $s l_bias] [dict get $s gm_id_bias] $unit 0.25 0 "bias mirror"]
+    dict set sizes MB [list kind nfet w $w_bias l [dict get $s l_bias] m $bias_units]
+    dict set sizes M0 [list kind nfet w $w_bias l [dict get $s l_bias] m $tail_units]
+    dict set sizes M1A [list kind nfet w $w_pair l $l_pair m $pair_units]
+    dict set sizes M1B [list kind nfet w $w_pair l $l_pair m $pair_units]
+    dict set sizes MD1 [list kind nfet w $w_pair l $l_pair m 4]
+
+    # second stage: solve p2 = pole_ratio * omega with the stage-1 node loaded by M5's gate
+    set l_load [dict get $s l_load]
+    set gm_id5 [dict get $s gm_id_second]
+    set vsg5 [suksize::tables::vgs_for $p $l_load gm_id $gm_id5 0.8 0]
+    set point5 [suksize::tables::point $p $l_load $vsg5 0.8 0]
+    set drain_c_w $suksize::size::drain_c_w
+    set c_pair [expr {$drain_c_w * $pair_units * $w_pair + [dict get $s wiring_stage1]}]
+    set c_stage1 $c_pair
+    set c_output [expr {$c_load + [dict get $s wiring_output] + [dict get $s sense_cap]}]
+    set gm5 0.0
+    set converged 0
+    for {set step 0} {$step < 40} {incr step} {
+        set needed [expr {$pole_ratio * $omega * ($c_stage1 * $c_output + $c_stage1 * $c_comp + $c_output * $c_comp) / $c_comp}]
+        if {abs($needed - $gm5) < 1e-3 * $needed} {
+            set converged 1
+            break
+        }
+        set gm5 $needed
+        set width5 [expr {$gm5 / $gm_id5 / [dict get $point5 id_w]}]
+        if {$width5 > [dict get $s w_total_max]} {
+            break
+        }
+        set c_stage1 [expr {$c_pair + 1.1 * [dict get $point5 cgg_w] * $width5}]
+        set c_output [expr {$c_load + [dict get $s wiring_output] + [dict get $s sense_cap] + 2 * $drain_c_w * $width5}]
+    }
+    if {!$converged} {
+        suksize::fail "no second stage reaches [format %.0f [expr {$omega / 2 / acos(-1) / 1e6}]] MHz with a pole ratio of [format %.2f $pole_ratio] at [corner_name $corner]: its gate load grows faster than its gm"
+    }
+    set i5 [expr {$gm5 / $gm_id5}]
+
+    # loads and second stage share one unit, so M5 mirrors M3
+    set load_units 2
+    set second_units [expr {max($load_units, int(round($i5 / $i1 * $load_units)))}]
+    set i5 [expr {$second_units * $i1 / double($load_units)}]
+    set w_p [grid [expr {$i1 / $load_units / [dict get $point5 id_w]}]]
+    if {$w_p < 0.42} {
+        suksize::fail "PMOS unit of [format %.2f $w_p] um is below the 0.42 um minimum"
+    }
+    foreach device {M3A M3B} {
+        dict set sizes $device [list kind pfet w $w_p l $l_load m $load_units]
+    }
+    foreach device {M5A M5B} {
+        dict set sizes $device [list kind pfet w $w_p l $l_load m $second_units]
+    }
+
+    # output CMFB amplifier on a few bias units; its mirror feeds M13, which shares one unit
+    # with the sinks, so the sinks carry the second-stage current at balance
+    set cmfb_units [expr {int([dict get $s cmfb_units])}]
+    set i7 [expr {$cmfb_units * $unit / 2.0}]
+    dict set sizes M9 [list kind nfet w $w_bias l [dict get $s l_bias] m $cmfb_units]
+    set w_cmfb [unit_width $n [dict get $s l_cmfb] [dict get $s gm_id_cmfb] [expr {$i7 / 2.0}] 0.4 0.2 "CMFB pair"]
+    foreach device {M7 M8} {
+        dict set sizes $device [list kind nfet w $w_cmfb l [dict get $s l_cmfb] m 2]
+    }
+    set w_diode [unit_width $p [dict get $s l_cmfb] [dict get $s gm_id_diode] [expr {$i7 / 2.0}] 0.9 0 "CMFB diode"]
+    foreach device {M10 M11 M12} {
+        dict set sizes $device [list kind pfet w $w_diode l [dict get $s l_cmfb] m 2]
+    }
+    set w_sink [unit_width $n [dict get $s l_sink] [dict get $s gm_id_sink] $i7 0.8 0 "second-stage sink"]
+    set sink_units [expr {max(1, int(round($i5 / $i7)))}]
+    foreach device {M6A M6B} {
+        dict set sizes $device [list kind nfet w $w_sink l [dict get $s l_sink] m $sink_units]
+    }
+    dict set sizes M13 [list kind nfet w $w_sink l [dict get $s l_sink] m 1]
+
+    # passives
+    set r1 [expr {[dict get $s first_gain] / $gm1}]
+    set rz [expr {[dict get $s zero_factor] / ($gm_id5 * $i5)}]
+    set rc [expr {[dict get $s sense_ratio] * $r_load}]
+    foreach {pair value} [list {R1A R1B} $r1 {RZA RZB} $rz {RCA RCB} $rc] {
+        foreach device $pair {
+            dict set sizes $device [xres_size $value]
+        }
+    }
+    foreach device {CCA CCB} {
+        dict set sizes $device [mim_size $c_comp]
+    }
+
+    # The sense resistors and the CMFB pair's gates put a pole in the common-mode loop, near
+    # 16 MHz with the sense net's wiring; capacitors across the resistors take it out.
+    foreach device {CSA CSB} {
+        dict set sizes $device [mim_size [dict get $s sense_cap]]
+    }
+
+    set sizes [split_units $sizes $w_max [dict get $s w_bias_max]]
+    dict set sizes MD1 m [suksize::layout::quad_dummies ota M1A $sizes]
+    return [dict create sizes $sizes currents [currents_of $sizes $ibias]]
+}
+
+# SIMULATION OF A CANDIDATE
+
+# The candidate with the layout's expected wiring capacitance added on its high-impedance
+# stage-1 nodes and on its outputs.
+proc suksize::cells::ota::candidate_netlist {sizes allowance} {
+    lassign $allowance stage1 output
+    set text [suksize::cell::netlist ota $sizes]
+    set extra [format "CWA o1a VSS %g\nCWB o1b VSS %g\nCWP OUTP VSS %g\nCWN OUTN VSS %g\n.ends" \
+        $stage1 $stage1 $output $output]
+    return [regsub {\.ends[^\n]*\n?$} $text $extra]
+}
+
+proc suksize::cells::ota::simulate {netlist setup corners dir {benches {ota_ac ota_noise ota_op}}} {
+    set runs {}
+    foreach corner $corners {
+        set tag [join $corner _]
+        foreach bench $benches {
+            set run_dir [file join $dir $tag $bench]
+            suksize::spice::prepare $run_dir [suksize::benches::standalone [deck $bench $setup] $corner $netlist]
+            lappend runs [list $tag/$bench $run_dir]
+        }
+    }
+    set logs [suksize::spice::run_all $runs 0 0]
+    set results [dict create]
+    foreach corner $corners {
+        set tag [join $corner _]
+        set figures [dict create]
+        set names {}
+        foreach bench $benches {
+            set figures [dict merge $figures [suksize::figures [dict get $logs $tag/$bench]]]
+            lappend names {*}[dict get {ota_ac {gain_db ugb_mhz pm_deg} ota_noise vn_nv ota_op i_supply_ua ota_slew sr_v_us} $bench]
+        }
+        foreach name $names {
+            if {![dict exists $figures $name]} {
+                suksize::fail "bench run at [corner_name $corner] printed no $name (see [file join $dir $tag])"
+            }
+        }
+        dict set results $corner $figures
+    }
+    return $results
+}
+
+# Worst of each figure over the corners: {value corner}
+proc suksize::cells::ota::worst {results} {
+    set worst [dict create]
+    dict for {corner figures} $results {
+        foreach {name sense} {gain_db min ugb_mhz min pm_deg min vn_nv max i_supply_ua max} {
+            set value [dict get $figures $name]
+            if {![dict exists $worst $name]
+                    || ($sense eq "min" && $value < [lindex [dict get $worst $name] 0])
+                    || ($sense eq "max" && $value > [lindex [dict get $worst $name] 0])} {
+                dict set worst $name [list $value $corner]
+            }
+        }
+    }
+    return $worst
+}
+
+proc suksize::cells::ota::verify_corners {targets biases} {
+    set corners {}
+    foreach process [dict get $targets verify_processes] {
+        foreach temp [dict get $targets verify_temps] {
+            foreach vdd [dict get $targets verify_vdds] {
+                foreach ibias $biases {
+                    lassign $process name res cap
+                    lappend corners [list $name $temp $vdd $res $cap $ibias]
+                }
+            }
+        }
+    }
+    return $corners
+}
+
+# Vds and Vdsat of every transistor from an ngspice operating point of the netlist.
+proc suksize::cells::ota::simulated_margins {netlist corner setup dir} {
+    set transistors {}
+    foreach {device kind nets} [suksize::cell::get ota devices] {
+        if {$kind in {nfet pfet} && [lsort -unique $nets] ne "VSS"} {
+            lappend transistors $device [suksize::cell::kit_name $kind 0]
+        }
+    }
+    set control "op\n"
+    foreach {device model} $transistors {
+        set name [string tolower $device]
+        foreach quantity {vds vdsat} {
+            append control "let ${name}_$quantity = abs(@m.xdut.x$name.m$model\[$quantity\])\n"
+        }
+        append control "print ${name}_vds ${name}_vdsat\n"
+    }
+    set body [deck ota_op $setup]
+    regsub {\nop\nlet i_supply_ua.*\.endc} $body "\n$control.endc" body
+    set figures [suksize::spice::figures_of op_[join [lrange $corner 0 2] _] $dir \
+        [suksize::benches::standalone $body $corner $netlist]]
+    set margins [dict create]
+    foreach {device model} $transistors {
+        set name [string tolower $device]
+        foreach quantity {vds vdsat} {
+            if {![dict exists $figures ${name}_$quantity]} {
+                suksize::fail "operating point at [corner_name $corner] printed no $quantity for $device (see $dir)"
+            }
+        }
+        dict set margins $device [list [dict get $figures ${name}_vds] [dict get $figures ${name}_vdsat]]
+    }
+    return $margins
+}
+
+proc suksize::cells::ota::size {design name work} {
+    set targets [targets $design $name]
+    set setup [setup $design]
+    set load [dict get $setup load]
+    set s [dict get $targets settings]
+    set corner [dict get $targets sizing_corner]
+    set corners [verify_corners $targets [list [dict get $targets ibias]]]
+    set allowance [list [dict get $s wiring_stage1] [dict get $s wiring_output]]
+    set ugb_min [dict get $targets ugb_min]
+    set pm_min [dict get $targets pm_min]
+    set margin [dict get $s ugb_margin]
+    set pole_ratio [dict get $s pole_ratio]
+    set zero_factor [dict get $s zero_factor]
+    set history {}
+
+    for {set attempt 1} {$attempt <= int([dict get $s iterations])} {incr attempt} {
+        set omega [expr {2 * acos(-1) * $ugb_min * $margin}]
+        dict set targets settings zero_factor $zero_factor
+        set cut [first_cut $targets $load $omega $pole_ratio]
+        set dir [file join $work attempt$attempt]
+        set netlist [file join $dir ota.spice]
+        suksize::write_file $netlist [candidate_netlist [dict get $cut sizes] $allowance]
+        set results [simulate $netlist $setup $corners $dir]
+        set worst [worst $results]
+        lassign [dict get $worst ugb_mhz] ugb ugb_corner
+        lassign [dict get $worst pm_deg] pm pm_corner
+        set ugb [expr {$ugb * 1e6}]
+        lappend history [list $attempt $margin $pole_ratio $zero_factor $ugb $pm [lindex [dict get $worst gain_db] 0] \
+            [lindex [dict get $worst i_supply_ua] 0]]
+        puts stderr [format "size: attempt %d  least UGB %.1f MHz (%s)  least PM %.1f deg (%s)  most current %.0f uA" \
+            $attempt [expr {$ugb / 1e6}] [corner_name $ugb_corner] $pm [corner_name $pm_corner] \
+            [lindex [dict get $worst i_supply_ua] 0]]
+        set short_ugb [expr {$ugb < 1.05 * $ugb_min}]
+        set short_pm [expr {$pm < $pm_min + 3}]
+        if {!$short_ugb && !$short_pm} {
+            break
+        }
+        if {$short_ugb} {
+            set margin [expr {$margin * 1.08 * $ugb_min / $ugb}]
+        }
+        # more lead from the zero first, then a faster second stage
+        if {$short_pm && $zero_factor < [dict get $s zero_factor_max]} {
+            set zero_factor [expr {$zero_factor + 0.5}]
+        } elseif {$short_pm} {
+            set pole_ratio [expr {$pole_ratio * 1.2}]
+        }
+    }
+    if {$short_ugb || $short_pm} {
+        suksize::fail [format "op-amp misses UGB %.0f MHz or PM %.0f deg after %d attempts (least %.1f MHz at %s, %.1f deg at %s)" \
+            [expr {$ugb_min / 1e6}] $pm_min [llength $history] [expr {$ugb / 1e6}] [corner_name $ugb_corner] \
+            $pm [corner_name $pm_corner]]
+    }
+    lassign [dict get $worst gain_db] gain where
+    if {$gain < [dict get $targets gain_min]} {
+        suksize::fail [format "op-amp gain of %.1f dB at %s is below %.0f dB" $gain [corner_name $where] [dict get $targets gain_min]]
+    }
+    lassign [dict get $worst vn_nv] noise where
+    if {$noise * 1e-9 > [dict get $targets noise_max]} {
+        suksize::fail [format "op-amp noise of %.1f nV/rtHz at 1 MHz at %s is above %.0f nV/rtHz" $noise [corner_name $where] [expr {[dict get $targets noise_max] * 1e9}]]
+    }
+    lassign [dict get $worst i_supply_ua] current where
+    if {$current * 1e-6 > [dict get $targets current_max]} {
+        suksize::fail [format "op-amp draws %.0f uA at %s, above %.0f uA" $current [corner_name $where] [expr {[dict get $targets current_max] * 1e6}]]
+    }
+
+    # saturation at every corner and both ends of the bias from the tables
+    set sizes [dict get $cut sizes]
+    set saturation [dict create]
+    foreach check [concat [list $corner] [dict get $targets check_corners]] {
+        foreach ibias [list [dict get $targets ibias_low] [dict get $targets ibias_high]] {
+            set at [list {*}[lrange $check 0 2] {} {} $ibias]
+            set margins [table_margins $sizes [currents_of $sizes $ibias] $at [dict get $targets vcm]]
+            set failing [check_margins $margins [dict get $targets sat_margin]]
+            if {[llength $failing] > 0} {
+                lassign [lindex $failing 0] device value
+                suksize::fail [format "%s leaves saturation at %s: Vds - Vdsat = %.0f mV, below %.0f mV" \
+                    $device [corner_name $at] [expr {$value * 1e3}] [expr {[dict get $targets sat_margin] * 1e3}]]
+            }
+            dict set saturation $at $margins
+        }
+    }
+    # The bias ends and the slew rate are simulated once for the report; they do not steer the sizing.
+    set spread [verify_corners $targets [dict get $targets verify_ibias]]
+    set results [simulate $netlist $setup $spread [file join $work spread] {ota_ac ota_noise ota_op ota_slew}]
+
+    set result [dict create sizes $sizes currents [dict get $cut currents] \
+        results $results worst $worst history $history saturation $saturation load $load corner $corner \
+        allowance $allowance]
+    dict set result report [report $result]
+    return $result
+}
+
+proc suksize::cells::ota::report {result} {
+    set load [dict get $result load]
+    lassign [dict get $result allowance] stage1 output
+    set lines [list "# Op-amp sizing" "" \
+        "Generated by bin/suksize size from the schematic netlist with wiring allowances of\
+[format %.0f [expr {$stage1 * 1e15}]] fF on each stage-1 node and [format %.0f [expr {$output * 1e15}]] fF on each output." "" \
+        [format "Largest load: %.3f pF and %.1f kohm per side." [expr {[dict get $load c_load] * 1e12}] [expr {[dict get $load r_load] / 1e3}]] "" \
+        "| Corner | Trim code | Gain (dB) | UGB (MHz) | PM (deg) | Noise (nV/rtHz) | Current (uA) | Slew rate (V/us) |" \
+        "|---|---|---|---|---|---|---|---|"]
+    dict for {corner figures} [dict get $result results] {
+        set code [expr {[dict exists $figures trim_code] ? int([dict get $figures trim_code]) : "-"}]
+        set slew [expr {[dict exists $figures sr_v_us] ? [format %.1f [dict get $figures sr_v_us]] : "-"}]
+        lappend lines [format "| %s | %s | %.1f | %.1f | %.1f | %.1f | %.0f | %s |" [corner_name $corner] $code \
+            [dict get $figures gain_db] [dict get $figures ugb_mhz] [dict get $figures pm_deg] \
+            [dict get $figures vn_nv] [dict get $figures i_supply_ua] $slew]
+    }
+    lappend lines "" "| Attempt | UGB margin | Pole ratio | Zero factor | Least UGB (MHz) | Least PM (deg) | Least gain (dB) | Most current (uA) |" \
+        "|---|---|---|---|---|---|---|---|"
+    foreach entry [dict get $result history] {
+        lassign $entry attempt margin ratio zero ugb pm gain current
+        lappend lines [format "| %d | %.3f | %.2f | %.1f | %.1f | %.1f | %.1f | %.0f |" $attempt $margin $ratio $zero \
+            [expr {$ugb / 1e6}] $pm $gain $current]
+    }
+    lappend lines "" "| Corner | Worst device | Vds - Vdsat (mV) |" "|---|---|---|"
+    dict for {corner margins} [dict get $result saturation] {
+        lassign [worst_margin $margins] device value
+        lappend lines [format "| %s | %s | %.0f |" [corner_name $corner] $device [expr {$value * 1e3}]]
+    }
+    return [join $lines \n]\n
+}
+
+# LOAD
+
+# The integrating capacitor with the next integrator's input resistor and the a1 summing
+# resistor in parallel. c_load is the largest trim code at high MiM density, for sizing;
+# the benches set the code for each corner from the trim rule.
+proc suksize::cells::ota::ota_load {design} {
+    set bank [suksize::trim::bank $design]
+    set cap_high [suksize::design::value $design {network cap_high}]
+    set r_next [suksize::design::value $design {network r_next}]
+    set r_sum [suksize::design::value $design {network r_sum1}]
+    foreach {name value} [list cap_high $cap_high r_next $r_next r_sum1 $r_sum] {
+        if {$value <= 0} {
+            suksize::fail "design value $name must be positive, not $value"
+        }
+    }
+    set c_load [expr {[suksize::trim::drawn $bank [dict get $bank top]] * $cap_high}]
+    set r_load [expr {$r_next * $r_sum / ($r_next + $r_sum)}]
+    return [dict create c_load $c_load r_load $r_load]
+}
+
+proc suksize::cells::ota::setup {design} {
+    return [dict create load [ota_load $design] bank [suksize::trim::bank $design] \
+        ibias [suksize::design::value $design {ota ota ibias}] \
+        vcm [suksize::design::value $design {network vcm}]]
+}
+
+# BENCHES
+
+# Supply, bias and the op-amp, with the operating-point settings that every deck shares;
+# around wraps the op-amp's own feedback and source between them and the load.
+proc suksize::cells::ota::surround {setup around} {
+    set load [dict get $setup load]
+    set map [list @CL@ [format %.4g [dict get $load c_load]] @RL@ [format %.4g [dict get $load r_load]] \
+        @IB@ [format %.4g [dict get $setup ibias]] @VCM@ [format %.4g [dict get $setup vcm]]]
+    return [string map $map [string map [list @AROUND@ $around] {
+.param ibias=@IB@
+VDD vdd 0 {vdd}
+VCM vcm 0 @VCM@
+IB vdd ibn {ibias}
+XDUT vdd 0 inp inn outp outn vcm ibn ota
+
+* 1 Tohm from every node to ground keeps the resistor models from overflowing. Operating points
+* take source stepping, not gmin stepping: after the trim alter, gmin stepping settled in false
+* states with an output above VDD or below VSS (mismatch sample 11 at tt, and ff, -40 C,
+* 1.62 V in the slew bench).
+.option rshunt=1e12 itl1=500 gminsteps=0
+@AROUND@
+* first integrator load, set to the corner's trim code below
+RLA outp vcm @RL@ noisy=0
+RLB outn vcm @RL@ noisy=0
+CLA outp vcm @CL@
+CLB outn vcm @CL@
+}]]
+}
+
+proc suksize::cells::ota::fixture {setup} {
+    return [surround $setup {
+* start the operating point at VCM; without it a cold fast corner can settle railed
+.nodeset v(outp)=@VCM@ v(outn)=@VCM@ v(fa)=@VCM@ v(fb)=@VCM@ v(inp)=@VCM@ v(inn)=@VCM@
+
+* DC feedback only; the inductors open the loop above a fraction of a hertz. The feedback is
+* limited to 0.3 V about VCM, because a copy of a railed output drives the pair out of its
+* input range, and an operating point can then settle in that railed state.
+LFA outp fa 1e12
+LFB outn fb 1e12
+RFA fa vcm 1e9 noisy=0
+RFB fb vcm 1e9 noisy=0
+VIN vin 0 dc 0 ac 1
+EINP inp vcm vol='0.3*tanh((v(fb)-v(vcm))/0.3)+v(vin)/2'
+EINN inn vcm vol='0.3*tanh((v(fa)-v(vcm))/0.3)-v(vin)/2'
+}]
+}
+
+proc suksize::cells::ota::slew_fixture {setup} {
+    variable slew
+    set vcm [dict get $setup vcm]
+    set step [dict get $slew step_v]
+    set width [expr {[dict get $slew back] - [dict get $slew at]}]
+    set map [list @RF@ [format %.4g [dict get $slew r_feedback]] @HIGH@ [format %.4g [expr {$vcm + $step}]] \
+        @LOW@ [format %.4g [expr {$vcm - $step}]] @AT@ [format %.4g [dict get $slew at]] \
+        @EDGE@ [format %.4g [dict get $slew rise]] @WIDTH@ [format %.4g $width]]
+    return [surround $setup [string map $map {
+.nodeset v(outp)=@VCM@ v(outn)=@VCM@
+
+* inverting stage of gain -1; OUTN returns to INP and OUTP to INN
+RFA outp inn @RF@ noisy=0
+RFB outn inp @RF@ noisy=0
+RSA sp inp @RF@ noisy=0
+RSB sn inn @RF@ noisy=0
+VSP sp 0 pulse(@VCM@ @HIGH@ @AT@ @EDGE@ @EDGE@ @WIDTH@ 1)
+VSN sn 0 pulse(@VCM@ @LOW@ @AT@ @EDGE@ @EDGE@ @WIDTH@ 1)
+}]]
+}
+
+# Slope of one output edge between 20 % and 80 % of its settled step, in V/us
+proc suksize::cells::ota::slew_edge {name node direction from before after} {
+    set lines [list \
+        "meas tran ${name}_v0 find v($node) at=$before" \
+        "meas tran ${name}_v1 find v($node) at=$after" \
+        "let ${name}_low = ${name}_v0+0.2*(${name}_v1-${name}_v0)" \
+        "let ${name}_high = ${name}_v0+0.8*(${name}_v1-${name}_v0)" \
+        "meas tran ${name}_t0 when v($node)=\$&${name}_low $direction=1 td=$from" \
+        "meas tran ${name}_t1 when v($node)=\$&${name}_high $direction=1 td=$from" \
+        "let ${name}_sr = abs(0.6*(${name}_v1-${name}_v0)/(${name}_t1-${name}_t0))/1e6" \
+        "let ${name}_step = abs(${name}_v1-${name}_v0)"]
+    return [join $lines \n]
+}
+
+proc suksize::cells::ota::slew_control {} {
+    variable slew
+    set at [dict get $slew at]
+    set back [dict get $slew back]
+    set stop [dict get $slew stop]
+    set before [format %.4g [expr {$at - 1e-9}]]
+    set settled [format %.4g [expr {$back - 2e-9}]]
+    set end [format %.4g [expr {$stop - 2e-9}]]
+    set lines [list [format "tran 20p %.4g" $stop]]
+    foreach {name node direction from v0 v1} [list \
+            p_up outp rise $at $before $settled  n_down outn fall $at $before $settled \
+            p_down outp fall $back $settled $end  n_up outn rise $back $settled $end] {
+        lappend lines [slew_edge $name $node $direction [format %.4g $from] $v0 $v1]
+    }
+    lappend lines \
+        "let sr_rise_v_us = min(p_up_sr, n_up_sr)" \
+        "let sr_fall_v_us = min(p_down_sr, n_down_sr)" \
+        "let sr_v_us = min(sr_rise_v_us, sr_fall_v_us)" \
+        "let step_v = min(min(p_up_step, n_down_step), min(p_down_step, n_up_step))" \
+        {echo "sr_rise_v_us = $&sr_rise_v_us"} \
+        {echo "sr_fall_v_us = $&sr_fall_v_us"} \
+        {echo "sr_v_us = $&sr_v_us"} \
+        {echo "step_v = $&step_v"}
+    return [join $lines \n]\n
+}
+
+proc suksize::cells::ota::deck {name setup} {
+    set body [expr {$name eq "ota_slew" ? [slew_fixture $setup] : [fixture $setup]}]
+    append body [suksize::trim::bench_devices [dict get $setup bank]]
+    set trim [suksize::trim::bench_control [dict get $setup bank] [dict get $setup load r_load] \
+        {c_load cla c_load clb r_load rla r_load rlb}]
+    switch -- $name {
+        ota_ac {
+            set title "* ota open-loop gain, unity-gain bandwidth and phase margin with the integrator load"
+            set control {
+ac dec 40 10 10g
+let vod = v(outp)-v(outn)
+let gdb = db(vod)
+let phase = 180/pi*cph(vod)
+meas ac gain_db find gdb at=100
+meas ac ugb_hz when gdb=0
+meas ac phase_ugb find phase when gdb=0
+let ugb_mhz = ugb_hz/1e6
+let pm_deg = 180+phase_ugb
+echo "ugb_mhz = $&ugb_mhz"
+echo "pm_deg = $&pm_deg"
+}
+        }
+        ota_noise {
+            set title "* ota input-referred noise density at 1 MHz"
+            set control {
+noise v(outp,outn) vin lin 1 1e6 1e6
+setplot noise1
+let vn_nv = inoise_spectrum*1e9
+echo "vn_nv = $&vn_nv"
+}
+        }
+        ota_op {
+            set title "* ota operating point and supply current"
+            set control {
+op
+let i_supply_ua = -i(vdd)*1e6
+let vocm_mv = ((v(outp)+v(outn))/2-v(vcm))*1e3
+let vos_mv = (v(outp)-v(outn))*1e3
+echo "i_supply_ua = $&i_supply_ua"
+echo "vocm_mv = $&vocm_mv"
+echo "vos_mv = $&vos_mv"
+}
+        }
+        ota_slew {
+            set title "* ota slew rate on a large step with the integrator load"
+            set control [slew_control]
+        }
+        default {
+            suksize::fail "unknown bench $name"
+        }
+    }
+    return "$title\n$body\n.control\n$trim\n$control.endc\n.end\n"
+}
+
+proc suksize::cells::ota::benches {design} {
+    variable bench_names
+    set setup [setup $design]
+    set decks [dict create]
+    foreach bench $bench_names {
+        dict set decks $bench [deck $bench $setup]
+    }
+    return $decks
+}
