@@ -1,7 +1,7 @@
 DESIGN ?= designs/ctdsm.tcl
 NAME := $(basename $(notdir $(DESIGN)))
 SUKSIZE := bin/suksize
-CELLS := ota
+CELLS := ota comparator
 LIB := $(wildcard lib/suksize/*.tcl lib/suksize/cells/*.tcl)
 
 SIZES := $(foreach cell,$(CELLS),build/$(NAME)/$(cell)/sizes.tcl)

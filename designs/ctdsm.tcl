@@ -62,3 +62,19 @@ ota ota {
     verify_vdds {1.62 1.98}
     verify_ibias {7e-6 10e-6 13e-6}
 }
+
+# COMPARATOR
+# The summing node sees the four summing resistors in parallel, 32 kohm a side with the scaled
+# coefficients. The outputs drive the gates of two DAC switch pairs each, about 100 fF.
+comparator comparator {
+    ibias 10e-6
+    tau_max 60e-12
+    r_source 32e3
+    c_node 20e-15
+    c_load 100e-15
+    headroom 1.0
+    sizing_corner {ss -40 1.62 low low}
+    gain_corner {tt 27 1.8 nom nom}
+    verify_corners {{ss -40 1.62 low low} {ss 125 1.62 low low} {ff -40 1.98 high high} {ff 125 1.98 high high}}
+    verify_ibias {7e-6 13e-6}
+}

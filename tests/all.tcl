@@ -24,6 +24,30 @@ foreach file $files {
     }
 }
 
+# LISTED MISSES
+set misses [file join $here misses.txt]
+if {[file exists $misses]} {
+    puts "\n==== listed misses"
+    set channel [open $misses r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set env(SUKSIZE_MISSES) 1
+    foreach line $lines {
+        if {[string trim $line] eq "" || [string match #* $line]} {
+            continue
+        }
+        set reason [lassign $line file name]
+        catch {exec [info nameofexecutable] [file join $here $file] -match $name 2>@1} output
+        if {[regexp {Total\s+\d+\s+Passed\s+(\d+)\s+Skipped\s+\d+\s+Failed\s+(\d+)} $output -> passed failures] && $passed + $failures == 1} {
+            set outcome [expr {$failures ? "still fails" : "passes now"}]
+        } else {
+            set outcome "did not run"
+        }
+        puts "$file $name: $outcome ([join $reason])"
+    }
+    unset env(SUKSIZE_MISSES)
+}
+
 puts ""
 if {[llength $broken] > 0} {
     puts "FAILED: [join $broken {, }]"

@@ -239,4 +239,30 @@ test layout-5.1 {a failing Magic ends the command with an error and no layout} -
     list $status $text [file exists [file join $output ota.gds]]
 } -match glob -result {1 {suksize: error: Magic failed (exit 3) on build/layout_test/ota/ota_layout.tcl; see build/layout_test/ota/ota_layout.log} 0}
 
+# BALANCED TRACKS
+
+test balanced-pair-outside "a mirrored pair takes the outer tracks, other nets the middle" -body {
+    set saved $suksize::layout::mirrored
+    set suksize::layout::mirrored {outp outn xp xn}
+    set result [suksize::layout::balanced {a outp ck outn b}]
+    set suksize::layout::mirrored $saved
+    set result
+} -result {outp a ck b outn}
+
+test balanced-pair-reversed "a pair met second half first is placed the same way round" -body {
+    set saved $suksize::layout::mirrored
+    set suksize::layout::mirrored {outp outn xp xn}
+    set result [suksize::layout::balanced {xn outn ck outp xp}]
+    set suksize::layout::mirrored $saved
+    set result
+} -result {xn outn ck outp xp}
+
+test balanced-half-pair "a net whose partner is not in the channel stays in the middle" -body {
+    set saved $suksize::layout::mirrored
+    set suksize::layout::mirrored {outp outn}
+    set result [suksize::layout::balanced {outp ck}]
+    set suksize::layout::mirrored $saved
+    set result
+} -result {outp ck}
+
 cleanupTests

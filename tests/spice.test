@@ -33,4 +33,12 @@ test spice-error "a deck with a line that ngspice drops fails" -body {
     run_deck broken "* broken\nR1 a 0\n.control\nop\n.endc\n.end\n"
 } -returnCodes error -match glob -result {ngspice failed: broken:*}
 
+test spice-measure-error "a failed measure that later lines use voids the run" -body {
+    run_deck measure "* no crossing\nR1 a 0 1k\nV1 a 0 pulse(0 1 1n 1n 1n 5n 20n)\n.control\ntran 10p 30n\nmeas tran t1 when v(a)=2 cross=1\nlet late = t1*1e9\necho \"late = \$&late\"\n.endc\n.end\n"
+} -returnCodes error -match glob -result {ngspice failed: measure: error: Error*}
+
+test spice-fault-line "an Error line is a fault, a word that only begins with Error is not" -body {
+    list [suksize::spice::fault "x\nError: no such vector t1\n"] [suksize::spice::fault "Errors = 0\n"]
+} -result {{Error: no such vector t1} {}}
+
 cleanupTests

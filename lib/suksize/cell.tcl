@@ -15,7 +15,7 @@ namespace eval suksize::cell {
     }
 
     # Keys of a floorplan's wiring section, with the value an absent key takes
-    variable wiring_keys {drains_up {} split {} turned {} column {} mirrored {} quiet {}}
+    variable wiring_keys {drains_up {} split {} turned {} column {} mirrored {} quiet {} balance 0}
 
     variable types {}
 }
@@ -102,6 +102,42 @@ proc suksize::cell::check_definition {type} {
             error "wiring has unknown key '$key'"
         }
     }
+    foreach key {drains_up split turned} {
+        foreach name [dict get [wiring $type] $key] {
+            if {$name ni $names} {
+                error "wiring $key names $name, which the cell lacks"
+            }
+        }
+    }
+
+    # every device in the floorplan once, in a row of its kind
+    set placed {}
+    foreach row [get $type floorplan] {
+        set groups [lassign $row kind]
+        if {$kind ni {nmos pmos xres mim}} {
+            error "floorplan row of unknown kind '$kind'"
+        }
+        foreach group $groups {
+            set members [lassign $group style]
+            if {$style ni {quad pair mirror series}} {
+                error "floorplan group '$group' has unknown style '$style'"
+            }
+            foreach name $members {
+                if {$name ni $names} {
+                    error "floorplan names $name, which the cell lacks"
+                }
+                if {$name in $placed} {
+                    error "floorplan places $name twice"
+                }
+                lappend placed $name
+            }
+        }
+    }
+    foreach name $names {
+        if {$name ni $placed} {
+            error "floorplan does not place $name"
+        }
+    }
 }
 
 proc suksize::cell::exists {type} {
@@ -135,7 +171,7 @@ proc suksize::cell::types {} {
 
 # DESIGN'S CELLS
 
-# Cells that a design names, in file order: {{type name} ...}
+# Cells that a design names, by type: {{type name} ...}
 proc suksize::cell::of_design {design} {
     set result {}
     foreach type [types] {

@@ -93,7 +93,7 @@ proc extract_merged {} {
     ext2spice format ngspice
     ext2spice hierarchy off
     ext2spice subcircuit top on
-    ext2spice merge aggressive
+    ext2spice merge conservative
     ext2spice cthresh 0
     ext2spice -o @FLAT@.spice
 }

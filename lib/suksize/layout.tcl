@@ -12,6 +12,7 @@ namespace eval suksize::layout {
     variable column {}
     variable mirrored {}
     variable quiet {}
+    variable balance 0
 
     # Fold limits (um)
     variable row_limit 28.0
@@ -76,17 +77,6 @@ proc suksize::layout::bind {type {name ""}} {
     variable guards [suksize::cell::get $type guards]
     dict for {key value} [suksize::cell::wiring $type] {
         variable $key $value
-    }
-    foreach row_spec $floorplan {
-        set groups [lassign $row_spec kind]
-        if {$kind ni {nmos pmos xres mim}} {
-            suksize::fail "the floorplan of $type has a row of unknown kind '$kind'"
-        }
-        foreach group $groups {
-            foreach name [lrange $group 1 end] {
-                device_nets $name
-            }
-        }
     }
 }
 
@@ -521,6 +511,12 @@ proc suksize::layout::channel_tracks {from_below from_above} {
             lappend upper $net
         }
     }
+    variable balance
+    if {$balance} {
+        set lower [balanced $lower]
+        set shared [balanced $shared]
+        set upper [balanced $upper]
+    }
     set tracks {}
     if {$edge(below) ne ""} {
         lappend tracks $edge(below)
@@ -530,6 +526,36 @@ proc suksize::layout::channel_tracks {from_below from_above} {
         lappend tracks $edge(above)
     }
     return $tracks
+}
+
+# Tracks of one group in a balanced cell: the two nets of each mirrored pair at equal
+# distances from the group's middle, the other nets in the middle, so that a clock or supply
+# track lies as close to one half of a pair as to the other.
+proc suksize::layout::balanced {nets} {
+    variable mirrored
+    set outer {}
+    set inner {}
+    set middle {}
+    foreach net $nets {
+        if {$net in $outer || $net in $inner} {
+            continue
+        }
+        set other ""
+        foreach {first second} $mirrored {
+            if {$net eq $first} {
+                set other $second
+            } elseif {$net eq $second} {
+                set other $first
+            }
+        }
+        if {$other ne "" && $other in $nets} {
+            lappend outer $net
+            set inner [linsert $inner 0 $other]
+        } else {
+            lappend middle $net
+        }
+    }
+    return [concat $outer $middle $inner]
 }
 
 # Tracks of every channel, bottom up
@@ -660,6 +686,7 @@ proc suksize::layout::proc_text {name} {
 
 proc suksize::layout::magic_script {sizes} {
     variable cell
+    variable balance
     variable ports
     variable rules
     variable quiet
@@ -668,7 +695,7 @@ proc suksize::layout::magic_script {sizes} {
     set channels [channels $rows]
     lassign [trunks $channels] left right
     set text "# Layout of $cell, written by bin/suksize layout; run in Magic with the sky130A rc file.\n\n"
-    append text "namespace eval suksize::layout::magic [list [list variable rules [dict replace $rules quiet $quiet mirrored $mirrored]]]\n\n"
+    append text "namespace eval suksize::layout::magic [list [list variable rules [dict replace $rules quiet $quiet mirrored $mirrored balance $balance]]]\n\n"
     foreach name [lsort [info procs ::suksize::layout::magic::*]] {
         append text [proc_text $name] \n
     }
@@ -948,9 +975,16 @@ proc suksize::layout::magic::draw_element {element x y {draw 1}} {
                 }
             }
 
+            # A mirrored single-finger unit whose strips leave on one side swaps its drain and
+            # source strips, so that the two halves of a series row route alike.
+            set terminals [dict get $element strips]
+            if {$mirrored && [llength $terminals] == 2 && [lindex $terminals 0 1] eq [lindex $terminals 1 1]} {
+                set terminals [lreverse $terminals]
+            }
+
             # A metal-2 stub leaves from a via at the strip's end, clear of the gate contact.
             set ends {}
-            foreach strip [dict get $shape strips] terminal [dict get $element strips] {
+            foreach strip [dict get $shape strips] terminal $terminals {
                 lassign $strip sx sy0 sy1
                 lassign $terminal net side layer
                 set sx [expr {$sx + $dx}]
@@ -1083,6 +1117,8 @@ proc suksize::layout::magic::trunk_gap {net other} {
 }
 
 # Extent of a track, from its farthest stubs or its trunk
+# In a balanced cell, a track that leaves for the left column runs on over the right column as
+# well, so that it crosses the trunks of both halves of every mirrored pair alike.
 proc suksize::layout::magic::track_extent {net xs} {
     variable trunk_x
     variable right_nets
@@ -1094,6 +1130,10 @@ proc suksize::layout::magic::track_extent {net xs} {
             set to [expr {[dict get $trunk_x $net] + $edge}]
         } else {
             set from [expr {[dict get $trunk_x $net] - $edge}]
+            if {[rule balance] && [llength $right_nets] && [partner $net] eq ""} {
+                set outer [tcl::mathfunc::max {*}[lmap other $right_nets {dict get $trunk_x $other}]]
+                set to [expr {max($to, $outer + $edge)}]
+            }
         }
     }
     return [list $from $to]
@@ -1200,7 +1240,8 @@ proc suksize::layout::magic::places {row below_end} {
 proc suksize::layout::magic::stack {rows} {
     variable row_y
     set transition [expr {[rule ring_offset] + [rule well_overhang] + [rule well_clear]}]
-    set frame [dict create well_bottom "" well_top "" strips {}]
+    set frame [dict create wells {} strips {}]
+    set well_bottom ""
     set row_y {}
     set y 0.0
     set previous 0
@@ -1211,9 +1252,9 @@ proc suksize::layout::magic::stack {rows} {
             if {$well != $previous} {
                 set gap $transition
                 if {$well} {
-                    dict set frame well_bottom [expr {$y + $gap - [rule ring_offset]}]
+                    set well_bottom [expr {$y + $gap - [rule ring_offset]}]
                 } else {
-                    dict set frame well_top [expr {$y + [rule ring_offset]}]
+                    dict lappend frame wells [list $well_bottom [expr {$y + [rule ring_offset]}]]
                 }
             } elseif {$first} {
                 set gap [rule ring_offset]
@@ -1233,7 +1274,7 @@ proc suksize::layout::magic::stack {rows} {
         set first 0
     }
     if {$previous} {
-        dict set frame well_top [expr {$y + [rule ring_offset]}]
+        dict lappend frame wells [list $well_bottom [expr {$y + [rule ring_offset]}]]
         set y [expr {$y + $transition}]
     } else {
         set y [expr {$y + [rule ring_offset]}]
@@ -1298,12 +1339,15 @@ proc suksize::layout::magic::check_stubs {} {
 }
 
 # Tracks, each from its trunk to its farthest stub
-proc suksize::layout::magic::draw_tracks {} {
+# Each inner net is labelled on its first track, so that the extracted netlist keeps the
+# schematic's names and benches can probe them.
+proc suksize::layout::magic::draw_tracks {ports} {
     variable channels
     variable track_y
     variable track_x
     variable trunk_x
     variable trunk_y
+    set labelled $ports
     dict for {key xs} $track_x {
         lassign [split $key ,] index slot
         set net [lindex $channels $index $slot]
@@ -1315,6 +1359,10 @@ proc suksize::layout::magic::draw_tracks {} {
             dict lappend trunk_y $net $y
         }
         rect m2 $from [expr {$y - $half}] $to [expr {$y + $half}]
+        if {$net ni $labelled} {
+            label $net c m2
+            lappend labelled $net
+        }
     }
 }
 
@@ -1342,10 +1390,10 @@ proc suksize::layout::magic::rings {frame} {
     set half_track [expr {[rule track_width] / 2.0}]
     set well_left [expr {[dict get $frame rows_left] - [rule ring_offset]}]
     set well_right [expr {[dict get $frame rows_right] + [rule ring_offset]}]
-    set well_bottom [dict get $frame well_bottom]
-    set well_top [dict get $frame well_top]
 
-    if {$well_bottom ne ""} {
+    # each run of PMOS rows has a well and an n-tap ring of its own
+    foreach region [dict get $frame wells] {
+        lassign $region well_bottom well_top
         set overhang [rule well_overhang]
         rect nwell [expr {$well_left - $overhang}] [expr {$well_bottom - $overhang}] \
             [expr {$well_right + $overhang}] [expr {$well_top + $overhang}]
@@ -1486,7 +1534,7 @@ proc suksize::layout::magic::build {cell units rows channel_list trunks ports} {
     dict set frame right $right
     draw_rows $rows $origins $places
     check_stubs
-    draw_tracks
+    draw_tracks $ports
     rings $frame
     set port_top [expr {[dict get $frame top] - [rule ring_offset]}]
     trunks [concat [dict get $trunks left] $right_nets] $ports $port_top

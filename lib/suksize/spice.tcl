@@ -84,7 +84,7 @@ proc suksize::spice::start {name dir} {
 # First line of an ngspice log that voids its run, or nothing. ngspice only warns when it drops
 # a line that it cannot read, and runs on without it.
 proc suksize::spice::fault {log} {
-    if {[regexp -line {^(Error|ERROR)\b.*$|^.*(simulation aborted|could not find a valid modelname|Timestep too small|singular matrix).*$|^Warning: .*ignored.*$} $log line]} {
+    if {[regexp -line {^(Error|ERROR)\y.*$|^.*(simulation aborted|could not find a valid modelname|Timestep too small|singular matrix).*$|^Warning: .*ignored.*$} $log line]} {
         return [string trim $line]
     }
     return ""
