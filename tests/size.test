@@ -69,13 +69,13 @@ proc corner_figures {gain ugb pm noise current} {
 }
 
 test worst-first-corner "least and greatest taken from the first corner" -body {
-    set worst [suksize::cells::ota::worst [dict create a [corner_figures 50 90 50 30 400] b [corner_figures 60 120 70 20 300]]]
+    set worst [suksize::size::worst [dict create a [corner_figures 50 90 50 30 400] b [corner_figures 60 120 70 20 300]] {gain_db min ugb_mhz min pm_deg min vn_nv max i_supply_ua max}]
     list [lindex [dict get $worst gain_db] 1] [lindex [dict get $worst ugb_mhz] 1] [lindex [dict get $worst pm_deg] 1] \
         [lindex [dict get $worst vn_nv] 1] [lindex [dict get $worst i_supply_ua] 1]
 } -result {a a a a a}
 
 test worst-second-corner "least and greatest taken from the second corner" -body {
-    set worst [suksize::cells::ota::worst [dict create a [corner_figures 60 120 70 20 300] b [corner_figures 50 90 50 30 400]]]
+    set worst [suksize::size::worst [dict create a [corner_figures 60 120 70 20 300] b [corner_figures 50 90 50 30 400]] {gain_db min ugb_mhz min pm_deg min vn_nv max i_supply_ua max}]
     list [lindex [dict get $worst gain_db] 0] [lindex [dict get $worst ugb_mhz] 0] [lindex [dict get $worst pm_deg] 0] \
         [lindex [dict get $worst vn_nv] 0] [lindex [dict get $worst i_supply_ua] 0]
 } -result {50 90 50 30 400}

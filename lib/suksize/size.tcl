@@ -154,6 +154,42 @@ proc suksize::size::vdsat_of {table device sizes vgs vds vsb} {
     return [dict get [suksize::tables::point $table [dict get $size l] $vgs [clip $vds] $vsb] vdsat]
 }
 
+# CELL SECTIONS
+
+# A cell's sizing choices with the design section's overrides
+proc suksize::size::settings {choices spec what} {
+    set settings $choices
+    dict for {key value} $spec {
+        if {[dict exists $choices $key]} {
+            dict set settings $key [suksize::number $value "$what setting $key"]
+        }
+    }
+    return $settings
+}
+
+proc suksize::size::require {spec key what} {
+    if {![dict exists $spec $key]} {
+        suksize::fail "$what section lacks $key"
+    }
+    return [suksize::number [dict get $spec $key] "$what value $key"]
+}
+
+# Worst of each figure over the corners, {value corner}; senses is a list of name min|max.
+proc suksize::size::worst {results senses} {
+    set worst [dict create]
+    dict for {corner figures} $results {
+        foreach {name sense} $senses {
+            set value [dict get $figures $name]
+            if {![dict exists $worst $name]
+                    || ($sense eq "min" && $value < [lindex [dict get $worst $name] 0])
+                    || ($sense eq "max" && $value > [lindex [dict get $worst $name] 0])} {
+                dict set worst $name [list $value $corner]
+            }
+        }
+    }
+    return $worst
+}
+
 # REPORT
 
 proc suksize::size::sizes_text {sizes} {

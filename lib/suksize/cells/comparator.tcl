@@ -137,30 +137,13 @@ proc suksize::cells::comparator::spec {design name} {
     return [dict get $design comparator $name]
 }
 
-proc suksize::cells::comparator::require {spec key} {
-    if {![dict exists $spec $key]} {
-        suksize::fail "comparator section lacks $key"
-    }
-    return [suksize::number [dict get $spec $key] "comparator value $key"]
-}
-
-proc suksize::cells::comparator::settings {spec} {
-    variable choices
-    set settings $choices
-    dict for {key value} $spec {
-        if {[dict exists $choices $key]} {
-            dict set settings $key [suksize::number $value "comparator setting $key"]
-        }
-    }
-    return $settings
-}
-
 # What the comparator must meet, and where
 proc suksize::cells::comparator::targets {design name} {
+    variable choices
     set spec [spec $design $name]
     set targets [dict create]
     foreach key {ibias tau_max r_source c_node c_load headroom} {
-        set value [require $spec $key]
+        set value [suksize::size::require $spec $key comparator]
         if {$value <= 0} {
             suksize::fail "comparator $key must be positive, not $value"
         }
@@ -186,7 +169,7 @@ proc suksize::cells::comparator::targets {design name} {
     }
     dict set targets vcm [suksize::design::value $design {network vcm}]
     dict set targets fs [suksize::design::value $design {loop fs}]
-    dict set targets settings [settings $spec]
+    dict set targets settings [suksize::size::settings $choices $spec comparator]
     return $targets
 }
 
@@ -376,22 +359,6 @@ proc suksize::cells::comparator::simulate {netlist setup corners dir} {
     return $results
 }
 
-# Worst of each figure over the corners: {value corner}
-proc suksize::cells::comparator::worst {results} {
-    set worst [dict create]
-    dict for {corner figures} $results {
-        foreach {name sense} {t_decide_ns max right min t_dac_ns max kick_mv max residue_mv max i_supply_ua max} {
-            set value [dict get $figures $name]
-            if {![dict exists $worst $name]
-                    || ($sense eq "min" && $value < [lindex [dict get $worst $name] 0])
-                    || ($sense eq "max" && $value > [lindex [dict get $worst $name] 0])} {
-                dict set worst $name [list $value $corner]
-            }
-        }
-    }
-    return $worst
-}
-
 proc suksize::cells::comparator::size {design name work} {
     set targets [targets $design $name]
     set sizes [suksize::cell::check_sizes comparator [first_cut $targets] "comparator sizing"]
@@ -405,7 +372,7 @@ proc suksize::cells::comparator::size {design name work} {
         }
     }
     set results [simulate $netlist $setup $corners $work]
-    set worst [worst $results]
+    set worst [suksize::size::worst $results {t_decide_ns max right min t_dac_ns max kick_mv max residue_mv max i_supply_ua max}]
     set pattern_count [llength $suksize::cells::comparator::pattern]
     lassign [dict get $worst right] right where
     if {$right < $pattern_count} {

@@ -104,30 +104,13 @@ namespace eval suksize::cells::ota {
 
 # SIZING
 
-proc suksize::cells::ota::settings {spec} {
-    variable choices
-    set settings $choices
-    dict for {key value} $spec {
-        if {[dict exists $choices $key]} {
-            dict set settings $key [suksize::number $value "ota setting $key"]
-        }
-    }
-    return $settings
-}
-
-proc suksize::cells::ota::require {spec key} {
-    if {![dict exists $spec $key]} {
-        suksize::fail "ota section lacks $key"
-    }
-    return [suksize::number [dict get $spec $key] "ota value $key"]
-}
-
 # Read and check what the op-amp must meet.
 proc suksize::cells::ota::targets {design {name ota}} {
+    variable choices
     set spec [dict get $design ota $name]
     set targets [dict create]
     foreach key {ugb_min pm_min gain_min noise_max current_max pair_gm_id_min sat_margin ibias} {
-        dict set targets $key [require $spec $key]
+        dict set targets $key [suksize::size::require $spec $key ota]
     }
     foreach key {ugb_min gain_min noise_max current_max pair_gm_id_min ibias} {
         if {[dict get $targets $key] <= 0} {
@@ -186,7 +169,7 @@ proc suksize::cells::ota::targets {design {name ota}} {
     dict set targets ibias_low $low
     dict set targets ibias_high $high
     dict set targets vcm [suksize::design::value $design {network vcm}]
-    dict set targets settings [settings $spec]
+    dict set targets settings [suksize::size::settings $choices $spec ota]
     return $targets
 }
 
@@ -473,22 +456,6 @@ proc suksize::cells::ota::simulate {netlist setup corners dir {benches {ota_ac o
     return $results
 }
 
-# Worst of each figure over the corners: {value corner}
-proc suksize::cells::ota::worst {results} {
-    set worst [dict create]
-    dict for {corner figures} $results {
-        foreach {name sense} {gain_db min ugb_mhz min pm_deg min vn_nv max i_supply_ua max} {
-            set value [dict get $figures $name]
-            if {![dict exists $worst $name]
-                    || ($sense eq "min" && $value < [lindex [dict get $worst $name] 0])
-                    || ($sense eq "max" && $value > [lindex [dict get $worst $name] 0])} {
-                dict set worst $name [list $value $corner]
-            }
-        }
-    }
-    return $worst
-}
-
 proc suksize::cells::ota::verify_corners {targets biases} {
     set corners {}
     foreach process [dict get $targets verify_processes] {
@@ -560,7 +527,7 @@ proc suksize::cells::ota::size {design name work} {
         set netlist [file join $dir ota.spice]
         suksize::write_file $netlist [candidate_netlist [dict get $cut sizes] $allowance]
         set results [simulate $netlist $setup $corners $dir]
-        set worst [worst $results]
+        set worst [suksize::size::worst $results {gain_db min ugb_mhz min pm_deg min vn_nv max i_supply_ua max}]
         lassign [dict get $worst ugb_mhz] ugb ugb_corner
         lassign [dict get $worst pm_deg] pm pm_corner
         set ugb [expr {$ugb * 1e6}]
