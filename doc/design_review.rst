@@ -291,3 +291,77 @@ new common mode and bias range (``doc/ota.md``).
      - moderate
      - The setting is gone.
      - None automatic; the size of a sizing's run folders (4 MB) was read once.
+
+The comparator
+--------------
+
+These cases came up while the comparator was sized, drawn and moved onto its merged extraction
+(``doc/comparator.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - An SR latch of NAND gates wired straight to the StrongARM outputs loaded the two outputs
+       differently with the stored state, and the cell kept its previous decision on every
+       1 mV cycle after a full-scale one.
+     - serious
+     - An inverter on each latch output and an SR latch of NOR gates behind them.
+     - ``cmp_right`` at every corner, bias and supply.
+   * - The first layout put 2.5 fF more wiring on one internal node of the latch than on the
+       other, and the extracted comparator read a 9 mV input as the wrong sign. A later one
+       coupled the clock 1.2 fF more to one output, and the threshold moved to 25 mV at ss,
+       125 °C, 1.98 V, 7 µA.
+     - serious
+     - Balanced wiring in the layout engine: paired nets on mirrored trunks, unpaired tracks
+       run over both columns, pairs placed symmetrically in each channel. The threshold is now
+       0.7 mV to 3.8 mV.
+     - ``cmp_right`` and the stretch row ``cmp_threshold``; ``tests/layout.test``
+       (``balanced-*``).
+   * - With a preamplifier pair at L = 0.5 µm and a 128 kΩ load, the preamplifier recovered
+       from a full-scale decision with a time constant of about 3 ns, and a 1 mV input one
+       clock later was decided with the wrong sign.
+     - serious
+     - A pair at L = 0.15 µm, 1.6 times IBN in the tail and loads for a gain of 6 at tt.
+     - ``cmp_right``; the mismatch offset grew to 13.8 mV, which the stretch row
+       ``cmp_offset`` shows.
+   * - The merged extraction's internal nodes carry about 15 fF of wiring each. With unit-size
+       logic the DAC delay was 2.8 ns at ss, −40 °C, 1.62 V, against 0.78 ns.
+     - serious
+     - Drivers of long nets sized for 45 fF of wiring at a fanout of 4, and the latch for
+       15 fF of fixed load.
+     - ``cmp_dac_delay`` and ``cmp_decide``.
+   * - Only one n-well was drawn in a cell with several runs of PMOS rows. The guard-ring rule
+       failed the fourteen PMOS devices outside it.
+     - serious
+     - The layout engine draws a well and an n-tap ring for each run of PMOS rows.
+     - ``make guard`` on the comparator.
+   * - ``suksize::spice::fault`` matched ``^(Error|ERROR)\b``, where ``\b`` is a backspace in
+       Tcl's regular expressions, so an ngspice line starting with ``Error:`` never voided a
+       run. A failed measure that later lines used left a figure out without failing the run.
+     - serious
+     - ``\y``, the word boundary.
+     - ``tests/spice.test`` (``spice-measure-error``, ``spice-fault-line``) and
+       ``tests/comparator.test`` (``stand-in-no-decision``).
+   * - ngspice parses nested function calls in a time that grows steeply with the depth. A
+       worst of 14 values written as nested ``max()`` took over three minutes a run.
+     - moderate
+     - One ``max()`` a line.
+     - The run time of ``cmp_tran``, about 25 s on one core.
+   * - Magic's ``merge aggressive`` merged the two dummy groups, of different widths, into one
+       device with m = 10.807, which the netlist reader refused.
+     - moderate
+     - ``merge conservative``, which merges only fingers of equal width. The op-amp's merged
+       netlist is unchanged by it.
+     - ``make extract`` on both cells.
+   * - The loop is synthesised for exactly 0.5 Ts of delay, and the flip-flop's clock-to-output
+       time comes on top of it. At the fast end of the operating range (α = 1.104) the loop
+       keeps −3 dBFS only up to about 0.05 Ts of extra delay.
+     - moderate
+     - The DAC delay row holds 0.78 ns (0.05 Ts). The tool does not yet add the simulated delay
+       to the loop's.
+     - ``tests/comparator_loop.test`` and ``cmp_dac_delay``.

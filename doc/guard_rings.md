@@ -1,6 +1,6 @@
 # Guard-ring rule
 
-Every drawn cell sits inside a p-tap ring tied to VSS, and each of its n-wells has an n-tap ring of its own tied to VDD. `rules/guard_rings.tcl` checks these rings in Magic, on the cell's GDS, for the device groups that the floorplan marks as guarded. The op-amp's marks are kept next to its floorplan in `lib/suksize/layout.tcl`:
+Every drawn cell sits inside a p-tap ring tied to VSS, and each of its n-wells has an n-tap ring of its own tied to VDD. `rules/guard_rings.tcl` checks these rings in Magic, on the cell's GDS, for the device groups that the floorplan marks as guarded. Each cell's marks are kept next to its floorplan in its file under `lib/suksize/cells/`. The op-amp's are:
 
 | Tap | Net | Guarded row kinds | Ring |
 |---|---|---|---|
@@ -64,7 +64,7 @@ The rule also passed on the op-amp drawn at the five size sets under `tests/case
 | mark with an unknown kind | rule stops |
 | stand-in rule with an unparsed line, no verdict, or a verdict against its exit status | command stops |
 
-The command line is tested on a design without a layout, with the untied layout (fails and says so in its report) and with the op-amp as built (passes).
+The command line is tested on a design without a layout, with the untied layout (fails and says so in its report) and with the op-amp as built (passes). `make test` also runs it on the comparator, which has three runs of PMOS rows, each in its own n-well with its own ring, and passes on all four rings. Its first layout drew a single well for the last run only, and the rule failed each of the fourteen PMOS devices of the other two runs with an open ring.
 
 ## Known gaps
 
