@@ -116,6 +116,49 @@ test preamp-gm-id "a preamplifier gm/ID at the weak-inversion peak is refused" -
     lindex [run_size $path] 1
 } -match glob -result {suksize: error: preamplifier gm/ID of 40 S/A is not below the weak-inversion peak*}
 
+proc first_cut_with {changes} {
+    set changed $::targets
+    foreach {key value} $changes {
+        if {$key in {headroom}} {
+            dict set changed $key $value
+        } else {
+            dict set changed settings $key $value
+        }
+    }
+    suksize::cells::comparator::first_cut $changed
+}
+
+# The drop that the default loads give, to the 10 mV that the message prints
+proc default_drop {} {
+    catch {first_cut_with {headroom 1.62}} message
+    regexp {drop ([0-9.]+) V} $message -> drop
+    return $drop
+}
+
+test preamp-headroom-just-past "a headroom 6 mV above what the loads leave is refused" -constraints tables -body {
+    set headroom [expr {1.62 - [default_drop] + 0.006}]
+    first_cut_with [list headroom $headroom]
+} -returnCodes error -match glob -result {preamplifier loads of * kohm drop * V*}
+
+test preamp-headroom-just-in "a headroom 6 mV below what the loads leave is met" -constraints tables -body {
+    set headroom [expr {1.62 - [default_drop] - 0.006}]
+    dict exists [first_cut_with [list headroom $headroom]] RA
+} -result 1
+
+proc pair_peak {} {
+    set corner [dict get $::targets sizing_corner]
+    set n [suksize::size::handle nfet_01v8 $corner]
+    return [dict get [suksize::tables::max_gm_id $n [dict get $::targets settings l_pair] 0.6 0.2] gm_id]
+}
+
+test preamp-gm-id-at-peak "a pair gm/ID equal to the weak-inversion peak is refused" -constraints tables -body {
+    first_cut_with [list gm_id_pair [pair_peak]]
+} -returnCodes error -match glob -result {preamplifier gm/ID of * S/A is not below the weak-inversion peak*}
+
+test preamp-gm-id-below-peak "a pair gm/ID just below the peak is sized" -constraints tables -body {
+    dict exists [first_cut_with [list gm_id_pair [expr {[pair_peak] - 0.05}]]] M1A
+} -result 1
+
 test section-missing-key "a comparator section without its time constant is refused" -body {
     set broken [suksize::design::read [scratch no_tau.tcl [design_text {"tau_max 60e-12" ""}]]]
     suksize::cells::comparator::targets $broken comparator
