@@ -3,6 +3,7 @@ namespace eval suksize::layout {
     # guard rings and wiring hints (see a cell file for what each one means).
     variable cell ""
     variable ports {}
+    variable outputs {}
     variable devices {}
     variable floorplan {}
     variable guards {}
@@ -72,6 +73,12 @@ proc suksize::layout::main {args} {
 proc suksize::layout::bind {type {name ""}} {
     variable cell [expr {$name eq "" ? $type : $name}]
     variable ports [suksize::cell::get $type ports]
+    variable outputs {}
+    dict for {port direction} [suksize::cell::get $type directions] {
+        if {$direction eq "opin"} {
+            lappend outputs $port
+        }
+    }
     variable devices [suksize::cell::get $type devices]
     variable floorplan [suksize::cell::get $type floorplan]
     variable guards [suksize::cell::get $type guards]
@@ -688,6 +695,7 @@ proc suksize::layout::magic_script {sizes} {
     variable cell
     variable balance
     variable ports
+    variable outputs
     variable rules
     variable quiet
     variable mirrored
@@ -724,9 +732,10 @@ proc suksize::layout::magic_script {sizes} {
     append text "}\n\n"
     append text "# TRUNKS AND PORTS\n"
     append text "set trunks [list [dict create left $left right $right]]\n"
-    append text "set ports [list $ports]\n\n"
+    append text "set ports [list $ports]\n"
+    append text "set outputs [list $outputs]\n\n"
     append text "# BUILD\n"
-    append text "if {\[catch {suksize::layout::magic::build [list $cell] \$units \$rows \$channels \$trunks \$ports} message\]} {\n"
+    append text "if {\[catch {suksize::layout::magic::build [list $cell] \$units \$rows \$channels \$trunks \$ports \$outputs} message\]} {\n"
     append text "    puts stderr \"layout failed: \$message\"\n"
     append text "    puts stderr \$::errorInfo\n"
     append text "    exit 1\n"
@@ -1455,7 +1464,7 @@ proc suksize::layout::magic::trunks {nets ports port_top} {
     }
 }
 
-proc suksize::layout::magic::ports {ports port_top} {
+proc suksize::layout::magic::ports {ports outputs port_top} {
     variable trunk_x
     set index 0
     foreach net $ports {
@@ -1468,15 +1477,14 @@ proc suksize::layout::magic::ports {ports port_top} {
         switch -- $net {
             VDD { port use power; port class inout }
             VSS { port use ground; port class inout }
-            OUTP - OUTN { port use signal; port class output }
-            default { port use signal; port class input }
+            default { port use signal; port class [expr {$net in $outputs ? "output" : "input"}] }
         }
     }
 }
 
 # TOP LEVEL
 
-proc suksize::layout::magic::build {cell units rows channel_list trunks ports} {
+proc suksize::layout::magic::build {cell units rows channel_list trunks ports outputs} {
     variable shapes [dict create]
     variable channels $channel_list
     variable track_y [dict create]
@@ -1538,7 +1546,7 @@ proc suksize::layout::magic::build {cell units rows channel_list trunks ports} {
     rings $frame
     set port_top [expr {[dict get $frame top] - [rule ring_offset]}]
     trunks [concat [dict get $trunks left] $right_nets] $ports $port_top
-    ports $ports $port_top
+    ports $ports $outputs $port_top
 
     select top cell
     puts "layout bbox [join [microns [box values]] { }] um"
