@@ -105,8 +105,9 @@ namespace eval suksize::cells::comparator {
         {n VDD {pmos}}
     }
 
-    # The latch's nets are mirrored about the cell, so that both sides load alike; the clock
-    # and the outputs keep to the far column.
+    # The two nets of each pair take mirrored trunks, and balance runs every other net's tracks
+    # over both columns and places each pair symmetrically in its channel, so that the two
+    # halves of the latch see the same wiring.
     variable wiring {
         drains_up {}
         split     {}
