@@ -351,7 +351,7 @@ These cases came up while the comparator was sized, drawn and moved onto its mer
        worst of 14 values written as nested ``max()`` took over three minutes a run.
      - moderate
      - One ``max()`` a line.
-     - The run time of ``cmp_tran``, about 25 s on one core.
+     - The run time of ``cmp_tran``, 19 s on one core for the merged extraction.
    * - Magic's ``merge aggressive`` merged the two dummy groups, of different widths, into one
        device with m = 10.807, which the netlist reader refused.
      - moderate
