@@ -79,7 +79,7 @@ namespace eval suksize::cells::comparator {
         preamp_gain 6
         l_latch 0.15  latch_ratio 1.5  input_ratio 2  tail_ratio 2  reset_width 0.5
         latch_fixed_c 15e-15
-        w_logic_n 0.5  w_logic_p 1.0  w_keeper 0.42  l_keeper 1.0
+        w_logic_n 0.5  w_keeper 0.42  l_keeper 1.0
         output_fanout 6  output_ratio 2  logic_fanout 4  logic_wiring_c 45e-15
     }
 
@@ -273,7 +273,6 @@ proc suksize::cells::comparator::first_cut {targets} {
     # latch's gates and the output inverters. Each is sized for a fanout on its gates and the
     # wiring that the extracted layout gives its net.
     set w_n [dict get $s w_logic_n]
-    set w_p [dict get $s w_logic_p]
     foreach device {F1N F4N} {
         dict set sizes $device [list kind nfet w $w_n l 0.15 m 1]
     }
@@ -361,6 +360,7 @@ proc suksize::cells::comparator::simulate {netlist setup corners dir} {
 }
 
 proc suksize::cells::comparator::size {design name work} {
+    variable pattern
     set targets [targets $design $name]
     set sizes [suksize::cell::check_sizes comparator [first_cut $targets] "comparator sizing"]
     set netlist [file join $work comparator.spice]
@@ -374,7 +374,7 @@ proc suksize::cells::comparator::size {design name work} {
     }
     set results [simulate $netlist $setup $corners $work]
     set worst [suksize::size::worst $results {t_decide_ns max right min t_dac_ns max kick_mv max residue_mv max i_supply_ua max}]
-    set pattern_count [llength $suksize::cells::comparator::pattern]
+    set pattern_count [llength $pattern]
     lassign [dict get $worst right] right where
     if {$right < $pattern_count} {
         suksize::fail [format "comparator decides %d of %d cycles right at %s (see %s)" \

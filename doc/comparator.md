@@ -26,7 +26,7 @@ The inverters between the latch and the SR latch were added when an SR latch wir
 
 - The bias unit is drawn for a gm/ID of 18 at L = 1 µm at ss, −40 °C, 1.62 V, five units for IBN and eight for the tail, so the tail carries 1.6 times IBN.
 - The preamplifier pair is at L = 0.15 µm and 22 S/A. The small pair keeps the summing node's capacitance low, and a pair at L = 0.5 µm with a 128 kΩ load recovered from a full-scale decision so slowly that a 1 mV input one cycle later was read with the wrong sign. The loads are set for a gain of 6 at tt, 27 °C (6.6 measured by an operating point), and the sizer refuses loads that would put the latch's input below the 1.0 V headroom at 1.3 times the tail current.
-- The latch's cross-coupled NMOS width is solved for a regeneration time constant of 60 ps at ss, −40 °C, 1.62 V, with τ = C/(gm_n + gm_p) from the tables at the metastable point (every node at VDD/2), the PMOS 1.5 times as wide and 15 fF of fixed load on each node, which is about what the extraction shows. A target below the devices' own C/gm (13 ps there) is refused. The input pair has the same width in each of two fingers, and the tail is twice that.
+- The latch's cross-coupled NMOS width is solved for a regeneration time constant of 60 ps at ss, −40 °C, 1.62 V, with τ = C/(gm_n + gm_p) from the tables at the metastable point (every node at VDD/2), the PMOS 1.5 times as wide and 15 fF of fixed load on each node, which is about what the extraction shows. A target below the devices' own C/gm (13 ps there) is refused. Each of the input pair's two fingers is as wide as a cross-coupled NMOS, and the clocked tail is as wide as both fingers together.
 - Each driver of a long net (clock buffer, slave latch, SR latch and isolation inverters) is sized for a fanout of 4 on its gates plus 45 fF of wiring, and each output inverter for a fanout of 6 on 100 fF of DAC switch gates plus the wiring. Most of them reach the 5 µm finger limit.
 
 The cell has 53 transistors and two resistors. Its merged extraction has 55 devices and 678 fF of wiring.
