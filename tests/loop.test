@@ -227,6 +227,12 @@ test synthesis-limits-pass "order 8, osr 1.01, hinf 1.0001 and eld 0 or 0.999999
     set results
 } -result {8 3 3 3 3}
 
+# With dc zeros and the poles at the low end of the search, next to z = 1, an eighth-order NTF
+# already has |NTF(-1)| = 1 + 8.1e-8, so a target of 1 + 7e-8 cannot be reached.
+test synthesis-too-close "hinf 1.00000007 is too close to 1 for an eighth-order NTF with dc zeros" -body {
+    suksize::loop::synthesize 8 32 1.00000007 dc
+} -returnCodes error -result {hinf 1.00000007 is too close to 1 for order 8}
+
 test synthesis-limits-fail "order 9 or 2.5, osr 1, hinf 1, eld -1e-9 or 1 are refused" -body {
     set codes {}
     foreach {name order osr hinf tau} {a 9 32 1.5 0.5 b 2.5 32 1.5 0.5 c 3 1 1.5 0.5 d 3 32 1 0.5 e 3 32 1.5 -1e-9 f 3 32 1.5 1} {
@@ -266,6 +272,19 @@ test hinf-mid-band "a resonant pole pair at 1 rad peaks where a dense sweep find
     set zeros [list {1.0 0.0} {1.0 0.0}]
     set poles [list [list [expr {0.9 * cos(1.0)}] [expr {0.9 * sin(1.0)}]] [list [expr {0.9 * cos(1.0)}] [expr {-0.9 * sin(1.0)}]]]
     expr {abs([suksize::loop::hinf_of $zeros $poles] / [dense_peak $zeros $poles] - 1) < 1e-9}
+} -result 1
+
+# The narrow resonance lies midway between two points of the coarse grid, and a broad one at
+# 2.5 rad draws a search over the whole half circle away from it.
+test hinf-narrow-peak "a resonance at radius 0.999 peaks where a dense sweep finds it" -body {
+    set zeros [lrepeat 4 {1.0 0.0}]
+    set poles {}
+    foreach {radius angle} [list 0.999 [expr {$pi * 326.5 / 2048}] 0.7 2.5] {
+        lappend poles [list [expr {$radius * cos($angle)}] [expr {$radius * sin($angle)}]] \
+            [list [expr {$radius * cos($angle)}] [expr {-$radius * sin($angle)}]]
+    }
+    set ratio [expr {[suksize::loop::hinf_of $zeros $poles] / [dense_peak $zeros $poles]}]
+    expr {$ratio >= 1 && $ratio < 1 + 1e-4}
 } -result 1
 
 # NTF GIVEN AS ROOTS OR FACTORS
@@ -314,6 +333,12 @@ test poly-roots-quartic "roots of (z - 0.5)(z + 0.3)(z^2 - 0.2z + 0.5) are found
     }
     expr {[tcl::mathfunc::max {*}$gaps] < 1e-10}
 } -result 1
+
+test poly-roots-small-product "roots of z^2 + 0.5z + 1e-12 keep their full precision" -body {
+    lassign [suksize::loop::sort_roots [suksize::loop::poly_roots {1 0.5 1e-12}]] small large
+    list [expr {abs([lindex $large 0] / (-0.5 + 2.000000000008e-12) - 1) < 1e-12}] \
+        [expr {abs([lindex $small 0] / -2.000000000008e-12 - 1) < 1e-12}]
+} -result {1 1}
 
 # COMMAND
 

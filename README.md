@@ -11,7 +11,7 @@ make          # tables, op-amp sizing, schematic, benches, layout and sign-off o
 make test     # builds the same views and runs every test
 ```
 
-Both need ngspice 45, xschem, Magic 8.3, tcllib and `$PDK_ROOT` with `sky130A`. The reference tests need Python 3 with numpy, scipy and pytest. `.ci/run` installs tcllib, numpy, scipy and pytest where they are missing, runs `make test`, signs off `ctdsm` and prints `signoff/pending`.
+Both need ngspice 45, xschem, Magic 8.3, tcllib and `$PDK_ROOT` with `sky130A`. The reference tests need Python 3 with numpy, scipy and pytest. `.ci/run` installs tcllib where it is missing, installs numpy, scipy and pytest into a virtual environment in `build/venv`, which `make test` then finds first on the path, runs `make test`, signs off `ctdsm` and prints `signoff/pending`.
 
 ## Sign-off
 
