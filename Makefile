@@ -9,12 +9,13 @@ NETLISTS := $(foreach cell,$(CELLS),build/$(NAME)/$(cell)/$(cell).spice)
 LAYOUTS := $(foreach cell,$(CELLS),build/$(NAME)/$(cell)/$(cell).gds)
 EXTRACTIONS := $(foreach cell,$(CELLS),build/$(NAME)/$(cell)/$(cell)_merged.spice)
 
-.PHONY: all loop persian jitter scale trim tables size schematic benches layout extract guard signoff test unit reference views clean
+.PHONY: all loop persian candidates jitter scale trim tables size schematic benches layout extract guard signoff test unit reference views clean
 
 all: signoff
 
 loop: build/$(NAME)/loop.txt
 persian: build/doc/persian_check.md
+candidates: build/doc/ota_candidates.md
 jitter: build/$(NAME)/jitter.txt
 scale: build/$(NAME)/scale.txt
 trim: build/$(NAME)/trim_study.md
@@ -30,6 +31,9 @@ build/$(NAME)/loop.txt: $(DESIGN) $(LIB)
 
 build/doc/persian_check.md: doc/persian_check.tcl $(LIB)
 	tclsh doc/persian_check.tcl $@
+
+build/doc/ota_candidates.md: doc/ota_candidates.tcl build/$(NAME)/ota/sizes.tcl $(LIB)
+	tclsh doc/ota_candidates.tcl $@
 
 build/$(NAME)/jitter.txt: $(DESIGN) $(LIB)
 	$(SUKSIZE) jitter $(DESIGN)
@@ -68,7 +72,7 @@ $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 guard: layout
 	$(SUKSIZE) guard $(DESIGN)
 
-signoff: loop persian trim schematic benches layout extract
+signoff: loop persian candidates trim schematic benches layout extract
 	signoff run signoff/$(NAME).toml
 
 # Transient cost benchmark, kept out of test because it runs for many minutes
@@ -78,12 +82,13 @@ cost: schematic layout extract
 	$(SUKSIZE) cost $(DESIGN)
 
 # Committed views, rebuilt from the flow's output
-views: schematic persian trim
+views: schematic persian candidates trim
 	for cell in $(CELLS); do cp build/$(NAME)/$$cell/$$cell.sch schematics/$$cell.sch; done
 	cp build/doc/persian_check.md doc/persian_check.md
+	cp build/doc/ota_candidates.md doc/ota_candidates.md
 	cp build/$(NAME)/trim_study.md doc/trim_study.md
 
-test: loop persian jitter scale trim schematic benches layout extract guard unit reference
+test: loop persian candidates jitter scale trim schematic benches layout extract guard unit reference
 
 unit:
 	tclsh tests/all.tcl

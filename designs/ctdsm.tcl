@@ -28,9 +28,14 @@ scaling {
 }
 
 # NETWORK AROUND THE FIRST INTEGRATOR
-# VCM, VREFP and VREFN come from the reference block's ladder, so VCM stays 0.8 V at every supply.
+# VCM, VREFP and VREFN come from the reference block's ladder, so VCM stays 0.8 V at every supply,
+# within vcm_spread, the reference's own spread.
+# switch_ron is the on-resistance of a 10/0.15 um nfet_01v8 bank switch at ss, -40 C, 1.62 V with
+# its channel at VCM; each switch is sized so that it puts a pole at switch_pole*fs with its unit
+# at high MiM density.
 network {
     vcm 0.8
+    vcm_spread 0.015
     vrefp 1.2
     vrefn 0.4
     r_in 50e3
@@ -41,16 +46,25 @@ network {
     rc_high 1.50
     cap_high 1.115
     trim_bits 3
+    switch_ron 10.7e3
+    switch_pole 5
+    switch_finger 5
 }
 
 # FIRST OP-AMP
 # The bias input is held to 10 uA within 30 %, and every current of the op-amp follows it.
+# c1 is the first integrator's scaled gain from 'suksize scale' (doc/trim_study.md); its C1 and
+# bank are the op-amp's load.
 ota ota {
+    c1 0.63625
     ugb_min 96e6
     pm_min 55
     gain_min 50
     noise_max 70e-9
     current_max 0.4e-3
+    slew_min 49e6
+    excursion_max 0.1
+    cm_decay_max 0.05
     pair_gm_id_min 18
     pair_gm_id_corner {tt 27 1.8}
     sat_margin 0.05

@@ -258,15 +258,14 @@ new common mode and bias range (``doc/ota.md``).
        sizing tried that reached 96 MHz there drew more than 400 µA at 13 µA or missed another
        row.
      - serious
-     - None yet. A nulling resistor that tracks 1/gm5, a current-buffer compensation or a
-       local bias is needed.
-     - ``ota_ugb_bias``, open in ``signoff/pending``.
+     - The class-AB op-amp of the fourth review (below), with the integrator's own load on
+       the output.
+     - ``ota_ugb_bias``, met on the merged extraction.
    * - A weak-inversion pair slews at its unity-gain frequency over gm/ID, 24 to 56 V/µs
        against the 49 V/µs that the first integrator's steepest output asks.
      - serious
-     - None yet. A class-AB or slew-boosted first stage is needed.
-     - ``ota_slew``, open in ``signoff/pending``, and ``tests/ota_op.test``
-       (``slew-against-tail``).
+     - The class-AB op-amp of the fourth review (below).
+     - ``ota_slew``, met on the merged extraction.
    * - The output CMFB's sense resistors and the sense net's wiring put a pole near 16 MHz
        into the common-mode loop. On the extraction a large step at ss, −40 °C, 13 µA rang
        for tens of nanoseconds and recovered at 7 V/µs.
@@ -365,3 +364,98 @@ These cases came up while the comparator was sized, drawn and moved onto its mer
      - The DAC delay row holds 0.78 ns (0.05 Ts). The tool does not yet add the simulated delay
        to the loop's.
      - ``tests/comparator_loop.test`` and ``cmp_dac_delay``.
+
+Fourth review: the first op-amp
+-------------------------------
+
+The first five cases are the plan's fourth review of the op-amp's first stage. The others came
+from one review of the chosen circuit before its layout, by reading and small runs of its
+benches, and from its first merged extraction (``doc/ota.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1. A tail boost alone leaves the falling edges to the class-A sink, 11 V/µs at tt,
+       27 °C, and throws the output common mode to 1.01 V.
+     - serious
+     - Each output's sink takes a class-AB part driven from the opposite stage-1 node through
+       a PMOS replica and an NMOS mirror. The slew bench reads the least of four edges and the
+       output common mode.
+     - ``ota_slew`` and ``ota_excursion`` at 36 conditions.
+   * - F2. A degenerated split tail alone needs about 428 µA for the slew rate at the high-MiM
+       corner.
+     - serious
+     - The split tail is chosen with the class-AB output and sized on the integrator's own
+       load, C1 in series with the virtual ground rather than C1 to ground.
+     - ``ota_slew``, ``ota_current_bias`` and ``ota_pm_bias``.
+   * - F3. At 7 µA the second stage sets bandwidth and phase margin, and its current spreads
+       1.86 times with IBN.
+     - serious
+     - The class-AB sink adds 0.6 of gm5 to the output stage at no rest current, and the
+       phase margin is taken on the integrator's loop gain. Neither a fixed local bias nor a
+       current buffer was needed.
+     - ``ota_ugb_bias``, ``ota_pm_bias`` and ``ota_current_bias``.
+   * - F4. The plan's slew arithmetic was off by a factor of 2.
+     - moderate
+     - The sizer sizes the half tail against ID/Cc and RD from the tables at its slowest
+       case, and ``doc/ota_candidates.md`` gives each candidate's edges from the tables.
+     - ``ota_slew``.
+   * - F5. A split tail at a higher current density leaves the tail under the 50 mV margin at
+       ss, −40 °C, 1.62 V, 13 µA.
+     - moderate
+     - One current source under each of the pair's sources, and the pair's density from a
+       gm/ID of 22 S/A.
+     - The sizer's saturation check and ``tests/ota_op.test`` (saturation at both ends of the
+       bias).
+   * - The first-stage common-mode loop (R1A and R1B into the load gates) has −10.7° of margin
+       at ss, −40 °C, 1.62 V, 13 µA. A 1 fC common-mode kick grows to a 30 MHz oscillation of
+       0.8 V peak to peak.
+     - serious
+     - CMA and CMB, 0.1 pF across R1A and R1B. The kick then decays to 0.03 of its swing
+       within 50 ns or better.
+     - ``ota_cm_decay`` (the ``ota_kick`` bench) at 36 conditions on the merged extraction.
+   * - No bench could see that loop. The ac probe is differential, and the slew bench's
+       feedback damps the common mode.
+     - serious
+     - Two benches on the integrator at rest, a common-mode kick and a start-up with supply,
+       VCM and bias ramped together.
+     - ``ota_cm_decay``, ``ota_start_current`` and ``ota_start_ripple``.
+   * - Oscillating after start-up at tt, −40 °C, 1.62 V, 13 µA, the op-amp draws 581 µA
+       against the 400 µA row, which the operating point cannot see.
+     - serious
+     - The common-mode fix above. The current row is also read after a start-up.
+     - ``ota_start_current``.
+   * - With VCM 1.5 % low the tail keeps 45.9 mV of Vds − Vdsat at ss, −40 °C, 1.62 V,
+       13 µA.
+     - minor
+     - The sizer checks saturation at VCM ± 1.5 % (``vcm_spread``), and the pair's gm/ID went
+       from 21 to 22 S/A, which leaves 60 mV.
+     - The sizer's saturation check.
+   * - The output CMFB has 10 to 18 dB of DC loop gain. The common mode holds only because the
+       33 kΩ loads return to VCM.
+     - minor
+     - None. The real loads return to VCM as the bench's do.
+     - ``ota_vocm`` and ``ota_vocm_bias``.
+   * - A resistive inverting stage with the bank switches' capacitance on its inputs has a
+       feedback pole at 15 to 25 MHz and rings, so its edges read ringing, not slewing.
+     - moderate
+     - The slew bench is the integrator itself, with its C1 and switches, a resistor across
+       C1 and a copy of C1 beside the input resistor.
+     - ``ota_slew`` and ``ota_excursion``.
+   * - The first layout's merged extraction lost 18 % of the slew rate (42.6 V/µs at ff,
+       125 °C, 1.98 V, 7 µA) and its common-mode kick grew, with 30 fF across R1A and R1B.
+     - serious
+     - 0.1 pF across R1A and R1B, and wiring allowances on the pair's sources and the
+       inputs in the sizer's runs.
+     - ``ota_slew`` and ``ota_cm_decay`` on the merged extraction.
+   * - A full-scale DAC edge, driven open loop, moves the virtual grounds 65 to 69 mV apart
+       at the 7 µA corners, where the degenerated pair is no longer linear.
+     - moderate
+     - None yet: not turned into a distortion figure. The modulator's SNDR rows will hold it.
+     - Not covered until the modulator benches exist.
+

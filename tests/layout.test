@@ -150,7 +150,7 @@ test layout-2.4 {a long resistor is cut into an odd number of segments that add 
 
 test layout-2.5 {an odd count, a short gate or a tied dummy keeps single-finger units} -body {
     set sizes [dict merge $probe_sizes {M13 {kind nfet w 4 l 0.5 m 3} M7 {kind nfet w 4 l 0.15 m 2}}]
-    lmap name {M0 M13 M7 MD1} {suksize::layout::fingers $name $sizes}
+    lmap name {M0A M13 M7 MD1} {suksize::layout::fingers $name $sizes}
 } -result {2 1 1 1}
 
 test layout-2.6 {the dummies that the sizer asks for fill every row end of the cross-quad} -body {
@@ -195,9 +195,9 @@ test layout-3.2 {a net that reaches a channel on metal 2 takes the track next to
     suksize::layout::channel_tracks {{o1a m1} {tail m2} {INP m1}} {{VDD m2} {o1a m1} {cm1 m1}}
 } -result {tail INP o1a cm1 VDD}
 
-test layout-3.3 {two metal-2 nets from one row cannot share a channel} -body {
-    suksize::layout::channel_tracks {{tail m2} {VSS m2}} {}
-} -returnCodes error -result {both tail and VSS reach one channel on metal 2}
+test layout-3.3 {of two metal-2 nets from one row the first takes the track next to the row and the other an inner one} -body {
+    list [suksize::layout::channel_tracks {{sa m2} {sb m2} {INP m1}} {}] [suksize::layout::channel_tracks {} {{sa m2} {sb m2} {INP m1}}]
+} -result {{sa sb INP} {INP sb sa}}
 
 test layout-3.4 {the right trunk column mirrors the left for the second nets of matched pairs} -body {
     suksize::layout::right_column
@@ -224,7 +224,7 @@ test layout-4.3 {every device is drawn by a kit generator} -body {
         lappend generators [lindex $spec 0]
     }
     list [lsort -unique $generators] [regexp {sky130::\$\{generator\}_draw} $script]
-} -result {{sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__res_xhigh_po_0p35 sky130_fd_pr__res_xhigh_po_1p41} 1}
+} -result {{sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__res_xhigh_po_0p35 sky130_fd_pr__res_xhigh_po_1p41 sky130_fd_pr__res_xhigh_po_5p73} 1}
 
 # MAGIC FAILURE
 

@@ -65,23 +65,47 @@ test table-against-simulation "table margins lie within 60 mV of the simulated o
     join $far ", "
 } -result {}
 
-# The slew rate against I/C: with the pair switched, half the tail current charges each Miller
-# capacitor, so each output moves at Itail/(2 Cc). The tail comes from the mirror ratio and the
-# capacitor from the netlist's MiM size, at tt, 27 C, 1.8 V, 10 uA.
-test slew-against-tail "the slew rate lies within 20 % of Itail/(2 Cc) from the netlist" -body {
-    set tail [dict get [suksize::cells::ota::currents_of $sizes $ibias] M0]
-    if {![regexp -line {^XCCA .*\mW=([0-9.]+) L=([0-9.]+)} [suksize::read_file $netlist] -> width length]} {
-        error "no Miller capacitor CCA in $netlist"
+# Class-AB quiescent current against the mirror ratios: the replica carries M4A/M3A of the
+# pair's current, the sink M15A/M14A of that, and the CMFB's sink the rest of the second stage's
+# current, at tt, 27 C, 1.8 V, 10 uA.
+test class-ab-rest "the class-AB sink and the CMFB sink carry their mirror ratios' currents within 15 %" -body {
+    set hand [suksize::cells::ota::currents_of $sizes $ibias]
+    set body [suksize::cells::ota::deck ota_op $setup]
+    set lines "op\n"
+    foreach {device model} {m15a nfet m6a nfet m5a pfet m4a pfet} {
+        append lines "let i_$device = abs(@m.xdut.x$device.msky130_fd_pr__${model}_01v8\[id\])*1e6\necho \"i_$device = \$&i_$device\"\n"
     }
-    set cc [suksize::size::mim_value [list w $width l $length]]
-    set expected [expr {$tail / (2.0 * $cc) / 1e6}]
-    set deck [suksize::benches::standalone [suksize::cells::ota::deck ota_slew $setup] {tt 27 1.8} $netlist]
-    set dir [suksize::spice::prepare [file join $work slew] $deck]
-    set figures [suksize::figures [dict get [suksize::spice::run_all [list [list slew $dir]] 1 0] slew]]
-    set ratio [expr {[dict get $figures sr_v_us] / $expected}]
-    puts [format "slew rate %.1f V/us against Itail/(2 Cc) = %.1f V/us (tail %.1f uA, Cc %.3f pF)" \
-        [dict get $figures sr_v_us] $expected [expr {$tail * 1e6}] [expr {$cc * 1e12}]]
-    expr {$ratio > 0.8 && $ratio < 1.25}
+    set from [string first "\nop\nlet i_supply_ua" $body]
+    set body "[string range $body 0 $from]$lines[string range $body [string first .endc $body] end]"
+    set figures [suksize::spice::figures_of rest [file join $work rest] [suksize::benches::standalone $body {tt 27 1.8} $netlist]]
+    set far {}
+    foreach device {M15A M6A M5A M4A} {
+        set simulated [dict get $figures i_[string tolower $device]]
+        set expected [expr {[dict get $hand $device] * 1e6}]
+        puts [format "%s %.1f uA against %.1f uA from the mirror ratios" $device $simulated $expected]
+        if {abs($simulated / $expected - 1) > 0.15} {
+            lappend far $device
+        }
+    }
+    set far
+} -result {}
+
+# The excursion figure against a reading of the same waveforms in Tcl
+test excursion-against-waveform "the slew bench's excursion equals the largest output common mode read from its waveforms" -body {
+    set body [suksize::cells::ota::deck ota_slew $setup]
+    set data [file normalize [file join $work excursion wave.txt]]
+    set body [string map [list "\n.endc" "\nwrdata $data v(outp) v(outn) v(vcm)\n.endc"] $body]
+    set figures [suksize::spice::figures_of excursion [file join $work excursion] [suksize::benches::standalone $body {tt 27 1.8} $netlist]]
+    set at [dict get $suksize::cells::ota::slew at]
+    set largest 0.0
+    foreach line [split [string trim [suksize::read_file $data]] \n] {
+        lassign $line time outp - outn - vcm
+        if {$time >= $at} {
+            set largest [expr {max($largest, abs(($outp + $outn) / 2 - $vcm))}]
+        }
+    }
+    puts [format "excursion %.2f mV in the deck, %.2f mV from the waveforms" [dict get $figures excursion_mv] [expr {$largest * 1e3}]]
+    expr {abs([dict get $figures excursion_mv] - $largest * 1e3) < 0.5}
 } -result 1
 
 test missing-netlist "a missing netlist fails" -body {

@@ -81,9 +81,10 @@ test worst-second-corner "least and greatest taken from the second corner" -body
 } -result {50 90 50 30 400}
 
 test candidate-allowance "the candidate netlist carries the wiring allowance inside the subcircuit" -body {
-    set text [suksize::cells::ota::candidate_netlist [suksize::read_file tests/cases/ota_sizes_probe.tcl] {1.2e-13 1e-13}]
-    list [regexp {\nCWA o1a VSS 1.2e-13\n} $text] [regexp {\nCWN OUTN VSS 1e-13\n\.ends\s*$} $text]
-} -result {1 1}
+    set text [suksize::cells::ota::candidate_netlist [suksize::read_file tests/cases/ota_sizes_probe.tcl] {1.2e-13 1e-13 1.5e-13 6e-14}]
+    list [regexp {\nCWA o1a VSS 1.2e-13\n} $text] [regexp {\nCWN OUTN VSS 1e-13\n} $text] \
+        [regexp {\nCWSB sb VSS 1.5e-13\n} $text] [regexp {\nCWIN INN VSS 6e-14\n\.ends\s*$} $text]
+} -result {1 1 1 1}
 
 # PASSIVES
 
@@ -113,10 +114,10 @@ test mim-too-small "a capacitor below the minimum side fails" -body {
 
 # LOAD
 
-test load-hand "the load is the largest trim code at high density with R_next parallel R_sum1" -body {
+test load-hand "the load is the largest trim code of the scaled C1 at high density with R_next parallel R_sum1" -body {
     set design [suksize::design::read designs/ctdsm.tcl]
     set load [suksize::cells::ota::ota_load $design]
-    set c_expected [expr {1.0 / (64e6 * 50e3) / 0.59 * 1.115}]
+    set c_expected [expr {1.0 / (64e6 * 0.63625 * 50e3) / 0.59 * 1.115}]
     list [expr {abs([dict get $load c_load] / $c_expected - 1) < 1e-9}] \
         [expr {abs([dict get $load r_load] - 50e3 * 100e3 / 150e3) < 1e-6}]
 } -result {1 1}
@@ -176,15 +177,18 @@ test targets-bias-ends "the bias ends are the least and greatest in either order
 } -result {7e-6 13e-6 7e-6 13e-6}
 
 test split-bias-limit "the bias mirror splits at its own limit and keeps its ratios" -body {
-    set sizes {MB {kind nfet w 52.6 l 0.5 m 2} M0 {kind nfet w 52.6 l 0.5 m 12} M9 {kind nfet w 52.6 l 0.5 m 2}
+    set sizes {MB {kind nfet w 52.6 l 0.5 m 2} M0A {kind nfet w 52.6 l 0.5 m 6} M0B {kind nfet w 52.6 l 0.5 m 6}
+        M9 {kind nfet w 52.6 l 0.5 m 2}
         M1A {kind nfet w 12 l 0.5 m 4} M1B {kind nfet w 12 l 0.5 m 4} MD1 {kind nfet w 12 l 0.5 m 4}
         M3A {kind pfet w 4 l 0.35 m 2} M3B {kind pfet w 4 l 0.35 m 2} M5A {kind pfet w 4 l 0.35 m 6}
-        M5B {kind pfet w 4 l 0.35 m 6} M6A {kind nfet w 1 l 0.5 m 9} M6B {kind nfet w 1 l 0.5 m 9}
+        M5B {kind pfet w 4 l 0.35 m 6} M4A {kind pfet w 4 l 0.35 m 2} M4B {kind pfet w 4 l 0.35 m 2}
+        M14A {kind nfet w 1 l 0.5 m 2} M14B {kind nfet w 1 l 0.5 m 2} M15A {kind nfet w 1 l 0.5 m 5}
+        M15B {kind nfet w 1 l 0.5 m 5} M6A {kind nfet w 1 l 0.5 m 9} M6B {kind nfet w 1 l 0.5 m 9}
         M13 {kind nfet w 1 l 0.5 m 1} M7 {kind nfet w 4 l 0.5 m 2} M8 {kind nfet w 4 l 0.5 m 2}
         M10 {kind pfet w 2 l 0.5 m 2} M11 {kind pfet w 2 l 0.5 m 2} M12 {kind pfet w 2 l 0.5 m 2}}
     set split [suksize::cells::ota::split_units $sizes 5 12]
-    lmap device {MB M0 M9 M1A MD1} {list [dict get $split $device w] [dict get $split $device m]}
-} -result {{10.52 10} {10.52 60} {10.52 10} {4.00 12} {4.00 12}}
+    lmap device {MB M0A M9 M1A MD1} {list [dict get $split $device w] [dict get $split $device m]}
+} -result {{10.52 10} {10.52 30} {10.52 10} {4.00 12} {4.00 12}}
 
 test corner-name-bias "a corner with a bias current names it in uA" -body {
     suksize::size::corner_name {ss 125 1.62 low low 7e-6}
@@ -230,7 +234,7 @@ test size-saturation-named "a margin nobody can meet is refused with the device 
 test size-current-named "a supply current limit below what the op-amp draws is refused" -constraints tables -body {
     set design [scratch current.tcl [design_text {"current_max 0.4e-3" "current_max 0.1e-3" "design ctdsm" "design current"}]]
     set failed [catch {exec [info nameofexecutable] bin/suksize size $design 2>@1} output]
-    list $failed [regexp {op-amp draws [0-9]+ uA at .*, above 100 uA} $output] [file exists build/current/ota/sizes.tcl]
+    list $failed [regexp {op-amp current of [0-9]+ uA at .* is above 100 uA} $output] [file exists build/current/ota/sizes.tcl]
 } -cleanup {
     file delete -force build/current
 } -result {1 1 0}

@@ -99,6 +99,49 @@ test kit-drops-drift "ngspice gives res_xhigh_po the same value at -40 C and 125
     expr {abs($hot / $cold - 1) < 0.005}
 } -result 1
 
+# BANK SWITCHES
+
+# The largest unit of the scaled bank is 4 x 72.15 fF, 321.8 fF at high MiM density, so the pole
+# at 5 fs asks 1/(2 pi 320 MHz 321.8 fF) = 1.545 kohm, 10 um x 10.7 kohm / 1.545 kohm = 69.2 um.
+test switches-hand "the largest switch is 69.2 um wide, in 14 fingers of at most 5 um" -body {
+    set scaled [suksize::trim::bank $design 0.63625]
+    set switches [suksize::trim::switches $design $scaled]
+    set largest [lindex $switches end]
+    list [llength $switches] [dict get $largest m] \
+        [expr {abs([dict get $largest w] * [dict get $largest m] / 69.2 - 1) < 0.005}]
+} -result {3 14 1}
+
+test switches-smaller-unit "halving the unit halves the switch" -body {
+    set small [dict merge $bank [dict create c_unit [expr {[dict get $bank c_unit] / 2}]]]
+    set full [lindex [suksize::trim::switches $design $bank] 0]
+    set half [lindex [suksize::trim::switches $design $small] 0]
+    expr {abs([dict get $half w] * [dict get $half m] / ([dict get $full w] * [dict get $full m]) - 0.5) < 0.01}
+} -result 1
+
+test switches-zero-ron "a switch resistance of zero is refused" -body {
+    set bad $design
+    dict set bad network switch_ron 0
+    suksize::trim::switches $bad $bank
+} -returnCodes error -match glob -result {design value switch_ron must be positive, not 0*}
+
+test switches-missing "a design without the switch finger is refused" -body {
+    set bad $design
+    dict unset bad network switch_finger
+    suksize::trim::switches $bad $bank
+} -returnCodes error -match glob -result {design * lacks network.switch_finger}
+
+# The design's switch resistance, measured: a 10/0.15 um nfet_01v8 with its gate at 1.62 V and
+# its channel at 0.81 V, 10 mV across it, at ss and -40 C.
+test switch-ron-measured "the kit's switch at ss, -40 C, 1.62 V is within 10 % of the design's 10.7 kohm" -body {
+    set deck [join [list "* bank switch on-resistance" [suksize::spice::models ss] ".temp -40" \
+        "XS d g s 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0" \
+        "VG g 0 1.62" "VS s 0 0.805" "VD d 0 0.815" \
+        ".control" "op" "let ron = 0.01/(-i(vd))" {echo "ron = $&ron"} ".endc" ".end"] \n]
+    set dir [file join build test trim switch]
+    set figures [suksize::spice::figures_of switch $dir $deck]
+    expr {abs([dict get $figures ron] / [suksize::design::value $design {network switch_ron}] - 1) < 0.1}
+} -result 1
+
 # BENCH AGAINST A HAND CALCULATION
 
 # At ss, 125 C with low resistors and MiM the kit gives 1700 ohm/sq with heads 12.5 % low, and

@@ -15,7 +15,7 @@ namespace eval suksize::cell {
     }
 
     # Keys of a floorplan's wiring section, with the value an absent key takes
-    variable wiring_keys {drains_up {} split {} turned {} column {} mirrored {} quiet {} balance 0}
+    variable wiring_keys {drains_up {} split {} turned {} column {} mirrored {} quiet {} balance 0 quarter {}}
 
     variable types {}
 }
@@ -102,7 +102,7 @@ proc suksize::cell::check_definition {type} {
             error "wiring has unknown key '$key'"
         }
     }
-    foreach key {drains_up split turned} {
+    foreach key {drains_up split turned quarter} {
         foreach name [dict get [wiring $type] $key] {
             if {$name ni $names} {
                 error "wiring $key names $name, which the cell lacks"

@@ -14,6 +14,7 @@ namespace eval suksize::layout {
     variable mirrored {}
     variable quiet {}
     variable balance 0
+    variable quarter {}
 
     # Fold limits (um)
     variable row_limit 28.0
@@ -303,6 +304,7 @@ proc suksize::layout::fixed_width {sizes} {
 proc suksize::layout::plan {sizes} {
     variable floorplan
     variable rules
+    variable quarter
     set limit [fixed_width $sizes]
     set rows {}
     set placed {}
@@ -340,6 +342,7 @@ proc suksize::layout::plan {sizes} {
                 foreach name $sequence {
                     set element [element $kind $name $sizes $gap $turn $group_index]
                     dict set element mirror [expr {$position >= $half}]
+                    dict set element quarter [expr {$name in $quarter}]
                     lappend elements $element
                     set gap $inner
                     incr position
@@ -480,19 +483,16 @@ proc suksize::layout::pins {element} {
     return $result
 }
 
-# Tracks of one channel, bottom up, from the pins of the row below and of the row above. A net
-# that reaches the channel on metal 2 takes the track next to its row; nets of both rows sit
-# in the middle.
+# Tracks of one channel, bottom up, from the pins of the row below and of the row above. The
+# first net that reaches the channel on metal 2 takes the track next to its row, and any other
+# climbs over that track on metal 3; nets of both rows sit in the middle.
 proc suksize::layout::channel_tracks {from_below from_above} {
     foreach side {below above} pins [list $from_below $from_above] {
         set edge($side) ""
         set rest($side) {}
         foreach pin $pins {
             lassign $pin net layer
-            if {$layer eq "m2"} {
-                if {$edge($side) ne "" && $edge($side) ne $net} {
-                    suksize::fail "both $edge($side) and $net reach one channel on metal 2"
-                }
+            if {$layer eq "m2" && $edge($side) eq ""} {
                 set edge($side) $net
             }
         }
@@ -1094,6 +1094,11 @@ proc suksize::layout::magic::stub {pin to} {
             rect m3 [expr {$x - $width / 2.0}] $y [expr {$x + $width / 2.0}] [expr {$to + $reach}]
             via2 $x $to $width
         }
+        m3hop {
+            via2 $x $y
+            rect m3 [expr {$x - 0.17}] [expr {min($y, $to)}] [expr {$x + 0.17}] [expr {max($y, $to)}]
+            via2 $x $to
+        }
     }
 }
 
@@ -1214,7 +1219,8 @@ proc suksize::layout::magic::lay_channel {index base} {
 
 # Places of a row's elements from its start, and its end. A shared row sets its own group half a
 # unit along, so that its stubs fall between those of the row below, and a group that joins it
-# starts past the row below.
+# starts past the row below. Where a unit takes its drain and its sources to one side, a half unit
+# would stack the facing rows' strips, so a group that the cell marks quarter moves a quarter unit.
 proc suksize::layout::magic::places {row below_end} {
     set elements [dict get $row elements]
     set group [dict get [lindex $elements 0] group]
@@ -1222,12 +1228,16 @@ proc suksize::layout::magic::places {row below_end} {
     set x 0.0
     if {$shared} {
         set widest 0.0
+        set fraction 2.0
         foreach element $elements {
             if {[dict get $element group] eq $group} {
                 set widest [expr {max($widest, [element_width $element])}]
+                if {[dict get $element quarter]} {
+                    set fraction 4.0
+                }
             }
         }
-        set x [expr {($widest + [rule unit_gap]) / 2.0}]
+        set x [expr {($widest + [rule unit_gap]) / $fraction}]
     }
     set result {}
     foreach element $elements {
@@ -1308,18 +1318,34 @@ proc suksize::layout::magic::draw_rows {rows origins places} {
     variable row_y
     variable track_y
     variable stubs [dict create]
+    set hops {}
     foreach row $rows y $row_y origin $origins xs $places {
         foreach element [dict get $row elements] x $xs {
             foreach pin [draw_element $element [snap [expr {$origin + $x}]] $y] {
                 lassign $pin net side stub_x stub_y layer
                 lassign [track_of $row $net $side] index slot
                 set to [lindex [dict get $track_y $index] $slot]
+                set edge [expr {$side eq "up" ? 0 : [llength [dict get $track_y $index]] - 1}]
+                if {$layer eq "m2" && $slot != $edge} {
+                    set pin [lreplace $pin 4 4 m3hop]
+                    lappend hops [list $index $net $stub_x [expr {min($stub_y, $to)}] [expr {max($stub_y, $to)}]]
+                }
                 stub $pin $to
                 if {$layer ne "m2"} {
                     dict lappend stubs $index [list $stub_x [expr {min($stub_y, $to)}] [expr {max($stub_y, $to)}] $net $side]
                 }
             }
         }
+    }
+
+    # Metal-3 hops of one net closer than the metal-3 spacing merge into one plate.
+    foreach hop [lsort -real -index 2 $hops] {
+        lassign $hop index net x low high
+        set key $index,$net,$low,$high
+        if {[info exists last($key)] && $x - $last($key) < 1.0} {
+            rect m3 [expr {$last($key) - 0.17}] [expr {$low - 0.19}] [expr {$x + 0.17}] [expr {$high + 0.19}]
+        }
+        set last($key) $x
     }
 }
 
@@ -1340,7 +1366,7 @@ proc suksize::layout::magic::check_stubs {} {
                     continue
                 }
                 if {abs($ax - $bx) < $clear_x && $alow < $bhigh + $clear_y && $blow < $ahigh + $clear_y} {
-                    error "stubs of $anet and $bnet meet at x [snap $ax] um in channel $index"
+                    error "stubs of $anet and $bnet meet at x [snap $ax] um in channel $index ([lsort -real -index 0 $list])"
                 }
             }
         }

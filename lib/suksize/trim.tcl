@@ -13,12 +13,18 @@ namespace eval suksize::trim {
 
 # Drawn capacitance of the first integrator for every code: the smallest code serves the
 # highest R*C product and the largest code the lowest.
-proc suksize::trim::bank {design} {
+proc suksize::trim::bank {design {c1 ""}} {
     set fs [suksize::design::value $design {loop fs}]
     set r_in [suksize::design::value $design {network r_in}]
-    set c1 1.0
-    if {[dict exists $design coefficients c1]} {
+    if {$c1 ne ""} {
+        set c1 [suksize::number $c1 "c1"]
+        if {$c1 <= 0} {
+            suksize::fail "c1 must be positive, not $c1"
+        }
+    } elseif {[dict exists $design coefficients c1]} {
         set c1 [suksize::design::value $design {coefficients c1}]
+    } else {
+        set c1 1.0
     }
     set rc_low [suksize::design::value $design {network rc_low}]
     set rc_high [suksize::design::value $design {network rc_high}]
@@ -40,6 +46,30 @@ proc suksize::trim::bank {design} {
 
 proc suksize::trim::drawn {bank code} {
     return [expr {[dict get $bank c_min] + $code * [dict get $bank c_unit]}]
+}
+
+# NMOS switch of each bank unit, sized so that its on-resistance and the unit at high MiM
+# density put a pole at pole_ratio*fs. switch_ron is the on-resistance of a 10/0.15 um device at
+# ss, -40 C, 1.62 V with its channel at VCM, the bank's slowest point.
+proc suksize::trim::switches {design bank} {
+    set fs [suksize::design::value $design {loop fs}]
+    set ron [suksize::design::value $design {network switch_ron}]
+    set ratio [suksize::design::value $design {network switch_pole}]
+    set cap_high [suksize::design::value $design {network cap_high}]
+    set finger [suksize::design::value $design {network switch_finger}]
+    foreach {name value} [list switch_ron $ron switch_pole $ratio cap_high $cap_high switch_finger $finger] {
+        if {$value <= 0} {
+            suksize::fail "design value $name must be positive, not $value"
+        }
+    }
+    set switches {}
+    for {set bit 0} {(1 << $bit) <= [dict get $bank top]} {incr bit} {
+        set unit [expr {(1 << $bit) * [dict get $bank c_unit] * $cap_high}]
+        set width [expr {10.0 * $ron * 2 * acos(-1) * $ratio * $fs * $unit}]
+        set fingers [expr {max(1, int(ceil($width / $finger - 1e-9)))}]
+        lappend switches [dict create w [suksize::size::grid [expr {$width / $fingers}]] l 0.15 m $fingers]
+    }
+    return $switches
 }
 
 # Code for a measured R*C product relative to nominal: the smallest capacitance that is at
@@ -112,6 +142,24 @@ proc suksize::trim::bench_control {bank r_load loads} {
         lappend lines "alter $device = \$&$kind"
     }
     lappend lines {echo "trim_code = $&trim_code"} {echo "rc_ratio = $&rc_ratio"}
+    return [join $lines \n]
+}
+
+# Bank units at the corner's MiM density and the gate level of each bit's switch for the code
+# that bench_control picked; VB0, VB1, ... drive the gates.
+proc suksize::trim::bench_bank_control {bank switches units} {
+    set lines [list "let bank_vdd = v(vdd)" \
+        [format "let c_fixed = %.6g*c_ratio" [dict get $bank c_min]] \
+        "let code_left = trim_code"]
+    for {set bit [expr {[llength $switches] - 1}]} {$bit >= 0} {incr bit -1} {
+        set weight [expr {1 << $bit}]
+        lappend lines "let bit$bit = floor(code_left/$weight)" "let code_left = code_left-$weight*bit$bit" \
+            "let gate$bit = bit$bit*bank_vdd" "alter vb$bit dc = \$&gate$bit" \
+            [format "let c_unit$bit = %.6g*c_ratio" [expr {$weight * [dict get $bank c_unit]}]]
+    }
+    foreach {kind device} $units {
+        lappend lines "alter $device = \$&$kind"
+    }
     return [join $lines \n]
 }
 

@@ -1,6 +1,8 @@
 # Sizes that fold the cross-quad onto four rows and the second stage onto two, with odd counts elsewhere
 MB   {kind nfet w 3 l 1 m 5}
-M0   {kind nfet w 3 l 1 m 31}
+M0A  {kind nfet w 3 l 1 m 15}
+M0B  {kind nfet w 3 l 1 m 15}
+RD   {kind xres w 5.73 l 8}
 M1A  {kind nfet w 4 l 0.35 m 96}
 M1B  {kind nfet w 4 l 0.35 m 96}
 MD1  {kind nfet w 4 l 0.35 m 8}
@@ -8,8 +10,16 @@ M3A  {kind pfet w 3 l 0.35 m 6}
 M3B  {kind pfet w 3 l 0.35 m 6}
 R1A  {kind xres w 0.69 l 200}
 R1B  {kind xres w 0.69 l 200}
+CMA  {kind mim w 5 l 5 m 1}
+CMB  {kind mim w 5 l 5 m 1}
 M5A  {kind pfet w 4 l 0.35 m 48}
 M5B  {kind pfet w 4 l 0.35 m 48}
+M4A  {kind pfet w 4 l 0.35 m 12}
+M4B  {kind pfet w 4 l 0.35 m 12}
+M14A {kind nfet w 1 l 0.5 m 2}
+M14B {kind nfet w 1 l 0.5 m 2}
+M15A {kind nfet w 1 l 0.5 m 4}
+M15B {kind nfet w 1 l 0.5 m 4}
 M6A  {kind nfet w 2 l 0.5 m 30}
 M6B  {kind nfet w 2 l 0.5 m 30}
 RZA  {kind xres w 2.85 l 1.0}

@@ -2,7 +2,7 @@
 
 suksize turns a continuous-time delta-sigma loop description into a sized, drawn and checked circuit on SKY130. It sweeps gm/ID tables in ngspice, sizes the transistors from them, writes xschem schematics and ngspice testbenches, draws the layout in Magic with the PDK's device generators, and hands the result to `signoff`.
 
-The first block is a third-order CIFF modulator at 64 MHz for a low-IF GNSS receiver. Today the flow synthesises its loop (NTF, impulse-invariant loop filter and excess-loop-delay compensation), runs it in an exact time-domain model for the clock-jitter check, the state scaling and the trim study, and builds two cells from tables to signed-off layouts: the fully differential op-amp of the first integrator and the clocked comparator. The rest of the modulator and its bandgap reference are open, and `signoff/pending` lists every part and row that is not built or not met yet.
+The first block is a third-order CIFF modulator at 64 MHz for a low-IF GNSS receiver. Today the flow synthesises its loop (NTF, impulse-invariant loop filter and excess-loop-delay compensation), runs it in an exact time-domain model for the clock-jitter check, the state scaling and the trim study, and builds two cells from tables to signed-off layouts: the fully differential class-AB op-amp of the first integrator and the clocked comparator. The rest of the modulator and its bandgap reference are open, and `signoff/pending` lists every part and row that is not built or not met yet.
 
 ## Set-up on a fresh machine
 
@@ -37,7 +37,7 @@ The specification's limits are copies of the locked files (`signoff/*.limits.tom
 | Cost benchmark | `make cost` (not part of `make test`) | `build/ctdsm/cost/cost.md`, the transient cost of three integrators on each netlist of the op-amp (`doc/cost_benchmark.md`) |
 | Sign-off | `signoff run signoff/ctdsm.toml` | `build/signoff/ctdsm/report.json`, `spec/table.md` |
 
-Every stage reads what the one before wrote, so any stage can be rerun alone. The stages that work on cells take every cell that the design names (`ota`, `comparator`), or the one given as CELL. `make views` copies the generated schematics to `schematics/`, the generated check of the Persian paper to `doc/persian_check.md` and the trim study to `doc/trim_study.md`. All of them are committed and compared with a fresh build by `signoff`.
+Every stage reads what the one before wrote, so any stage can be rerun alone. The stages that work on cells take every cell that the design names (`ota`, `comparator`), or the one given as CELL. `make views` copies the generated schematics to `schematics/`, the generated check of the Persian paper to `doc/persian_check.md`, the op-amp candidates from the tables to `doc/ota_candidates.md` and the trim study to `doc/trim_study.md`. All of them are committed and compared with a fresh build by `signoff`.
 
 Each cell is one file under `lib/suksize/cells/`, named after its section in the design file. It holds the cell's ports, devices, matched pairs, sizing rules, floorplan with its guard rings and wiring hints, and benches. The stages (tables, sizing, schematic writer, layout engine, bench writer, extraction, guard-ring rule) serve every cell, and a cell file that lacks a section, or whose floorplan names a device the cell lacks or leaves one out, is refused when the package loads it.
 
