@@ -147,9 +147,9 @@ Third review
        the first stage's slew rate.
      - moderate
      - The trim rule works on the effective time constant, and each op-amp has a slew-rate row.
-     - In part: the ``ota_slew`` row and bench, and ``tests/ota_op.test``
-       (``slew-against-tail``). The row is not met (next section). The effective time constant
-       in the rule and the bench check against it are not built yet (``suksize:cell:ctdsm``).
+     - In part: the ``ota_slew`` row and bench, met on the merged extraction since the
+       class-AB op-amp (fourth review, below). The effective time constant in the rule and the
+       bench check against it are not built yet (``suksize:cell:ctdsm``).
    * - T5. A PTAT bias cannot meet a ±30 % window.
      - moderate
      - IBIAS is made as VREF/R on ``res_high_po``, and the cells are checked at 7 µA and 13 µA.

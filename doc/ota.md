@@ -82,20 +82,20 @@ The schematic with wiring allowances and the merged extraction parted in three p
 
 ## Results after extraction
 
-The figures below are from the sign-off run (`signoff run signoff/ctdsm.toml`) on the tree of commit COMMIT, read from `build/signoff/ctdsm/spec/values.csv`. Every row is simulated on the merged extraction (`bin/suksize extract`, 78 devices from 292 drawn, with 1212 fF of wiring), which lvs matches to the schematic. The layout is 18,887 µm², and drc, lvs, pex and the guard-ring rule pass. At 10 µA:
+The figures below are from the CI run of commit a2dea66 (`.ci/run` on a clean clone with an empty HOME, 2 cores, 2324 s), read from `build/signoff/ctdsm/spec/values.csv`. A sign-off run on the same tree with 8 cores gave the same figures. Every row is simulated on the merged extraction (`bin/suksize extract`, 78 devices from 292 drawn, with 1212 fF of wiring), which lvs matches to the schematic. The layout is 18,887 µm², and drc, lvs, pex and the guard-ring rule pass. At 10 µA:
 
 | Corner | Temperature | Supply | Gain (dB) | UGB (MHz) | PM (deg) | Noise (nV/√Hz) | Current (µA) | VOCM (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 °C | 1.62 V | 56.2 | 202.4 | 70.4 | 18.4 | 231 | -1.9 |
-| tt | -40 °C | 1.98 V | 57.3 | 221.3 | 72.8 | 18.5 | 250 | 3.4 |
+| tt | −40 °C | 1.62 V | 56.2 | 202.4 | 70.4 | 18.4 | 231 | -1.9 |
+| tt | −40 °C | 1.98 V | 57.3 | 221.3 | 72.8 | 18.5 | 250 | 3.4 |
 | tt | 125 °C | 1.62 V | 52.2 | 146.8 | 67.7 | 22.5 | 272 | 0.7 |
 | tt | 125 °C | 1.98 V | 53.1 | 156.2 | 69.6 | 22.5 | 289 | 6.5 |
-| ss_hot | -40 °C | 1.62 V | 56.4 | 201.7 | 60.8 | 17.1 | 228 | -1.1 |
-| ss_hot | -40 °C | 1.98 V | 57.6 | 216.7 | 64.6 | 17.2 | 245 | 3.8 |
+| ss_hot | −40 °C | 1.62 V | 56.4 | 201.7 | 60.8 | 17.1 | 228 | -1.1 |
+| ss_hot | −40 °C | 1.98 V | 57.6 | 216.7 | 64.6 | 17.2 | 245 | 3.8 |
 | ss_hot | 125 °C | 1.62 V | 52.1 | 150.6 | 60.2 | 21.3 | 269 | 1.6 |
 | ss_hot | 125 °C | 1.98 V | 53.1 | 158.7 | 62.2 | 21.3 | 284 | 6.8 |
-| ff_cold | -40 °C | 1.62 V | 55.6 | 206.5 | 81.2 | 19.8 | 234 | -2.8 |
-| ff_cold | -40 °C | 1.98 V | 56.7 | 227.9 | 81.6 | 19.8 | 254 | 3.0 |
+| ff_cold | −40 °C | 1.62 V | 55.6 | 206.5 | 81.2 | 19.8 | 234 | -2.8 |
+| ff_cold | −40 °C | 1.98 V | 56.7 | 227.9 | 81.6 | 19.8 | 254 | 3.0 |
 | ff_cold | 125 °C | 1.62 V | 51.8 | 146.5 | 75.4 | 23.8 | 276 | -0.2 |
 | ff_cold | 125 °C | 1.98 V | 52.8 | 157.9 | 77.1 | 23.8 | 294 | 6.0 |
 
@@ -108,14 +108,13 @@ Over the three corners, both temperatures and both supplies at each bias:
 | PM (deg) | 58 to 82.6 | 60.2 to 81.6 | 61.6 to 73.5 | ≥ 55 |
 | Noise (nV/√Hz) | 16.9 to 23.6 | 17.1 to 23.8 | 17.7 to 24.5 | ≤ 70 |
 | Current (µA) | 161 to 210 | 228 to 294 | 295 to 377 | ≤ 400 |
-| VOCM (mV) | -3.99 to 5.23 | -2.78 to 6.85 | -1.82 to 8.19 | ±50 |
+| VOCM (mV) | −3.99 to 5.23 | −2.78 to 6.85 | −1.82 to 8.19 | ±50 |
 | Slew rate (V/µs) | 51.3 to 68.7 | 62.9 to 96.7 | 67.1 to 125 | ≥ 49 |
 | Excursion (mV) | 52.9 to 75.9 | 55.5 to 79.5 | 56.6 to 82 | ≤ 100 |
 | Kick decay | 0.0135 to 0.0235 | 0.00876 to 0.0161 | 0.00603 to 0.0122 | ≤ 0.05 |
 | Current after start-up (µA) | 161 to 210 | 228 to 294 | 295 to 376 | ≤ 400 |
-| Ripple after start-up (mV) | 0 to 1e-06 | 0 to 1e-06 | 0 to 1e-06 | ≤ 5 |
 
-The least unity-gain frequency is at ff, 125 °C, 1.62 V, 7 µA (100.8 MHz), the least phase margin at ss, −40 °C, 1.62 V, 7 µA (58.0°), the least slew rate at ff, 125 °C, 1.62 V, 7 µA (51.3 V/µs), and the most current at ff, 125 °C, 1.98 V, 13 µA (376.6 µA). The input offset over the 6 mismatch samples at tt is −6.8 mV to 5.7 mV, and the stretch row of ±5 mV is missed.
+The least unity-gain frequency is at ff, 125 °C, 1.62 V, 7 µA (100.8 MHz), the least phase margin at ss, −40 °C, 1.62 V, 7 µA (58.0°), the least slew rate at ff, 125 °C, 1.62 V, 7 µA (51.3 V/µs), and the most current at ff, 125 °C, 1.98 V, 13 µA (376.6 µA). The input offset over the 6 mismatch samples at tt is −6.8 mV to 5.7 mV, and the stretch row of ±5 mV is missed. The ripple after start-up was at most 0.0009 mV against 5 mV, and in that run its row failed on sign-off's check of the unit, which takes a figure so far below its limit for one printed in another unit. The start-up bench now declares the figure as printed.
 
 ## Review
 
