@@ -1,7 +1,9 @@
 DESIGN ?= designs/ctdsm.tcl
 NAME := $(basename $(notdir $(DESIGN)))
 SUKSIZE := bin/suksize
-CELLS := ota comparator
+CELLS := ota ota2 ota3 comparator int1 int2 int3
+DRAWN := ota ota2 ota3 comparator
+INTEGRATORS := int1:ota int2:ota2 int3:ota3
 LIB := $(wildcard lib/suksize/*.tcl lib/suksize/cells/*.tcl)
 
 SIZES := $(foreach cell,$(CELLS),build/$(NAME)/$(cell)/sizes.tcl)
@@ -68,6 +70,13 @@ build/$(NAME)/$(1)/$(1)_merged.spice: build/$(NAME)/$(1)/$(1).gds $(LIB)
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
+# An integrator is netlisted and drawn around its op-amp.
+define integrator_rules
+build/$(NAME)/$(1)/$(1).spice: build/$(NAME)/$(2)/$(2).spice
+build/$(NAME)/$(1)/$(1).gds: build/$(NAME)/$(2)/$(2).gds
+endef
+$(foreach pair,$(INTEGRATORS),$(eval $(call integrator_rules,$(word 1,$(subst :, ,$(pair))),$(word 2,$(subst :, ,$(pair))))))
+
 # Runs every time, so that a failed rule never leaves a report that make takes as current
 guard: layout
 	$(SUKSIZE) guard $(DESIGN)
@@ -83,7 +92,7 @@ cost: schematic layout extract
 
 # Committed views, rebuilt from the flow's output
 views: schematic persian candidates trim
-	for cell in $(CELLS); do cp build/$(NAME)/$$cell/$$cell.sch schematics/$$cell.sch; done
+	for cell in $(DRAWN); do cp build/$(NAME)/$$cell/$$cell.sch schematics/$$cell.sch; done
 	cp build/doc/persian_check.md doc/persian_check.md
 	cp build/doc/ota_candidates.md doc/ota_candidates.md
 	cp build/$(NAME)/trim_study.md doc/trim_study.md

@@ -11,10 +11,13 @@ loop {
     eld 0.5
 }
 
-# First integrator's input gain as the op-amp is sized now. 'suksize scale' gives the gain
-# that keeps x1 inside its range; the integrator cell takes that one.
+# Scaled loop coefficients from 'suksize scale' (doc/trim_study.md): the integrators' input gains
+# c1 to c3 and the resonator's feedback g23
 coefficients {
-    c1 1.0
+    c1 0.63625
+    c2 0.44105
+    c3 0.10410
+    g23 0.05555
 }
 
 # Linear range of every integrator output, differential peak in volts. Each output then moves
@@ -51,12 +54,42 @@ network {
     switch_finger 5
 }
 
+# INTEGRATORS
+# gain names the coefficient of the input resistors, dac and resonator those of the second pair;
+# load is the resistor pair that the outputs drive in the next integrator, with r_sum to the
+# summing node. The capacitor and its bank follow from gain and r_input.
+integrator int1 {
+    ota ota
+    gain c1
+    r_input 50e3
+    dac c1
+    test 1
+    load {int2 input}
+    r_sum 100e3
+}
+
+integrator int2 {
+    ota ota2
+    gain c2
+    r_input 50e3
+    resonator g23
+    load {int3 input}
+    r_sum 135e3
+}
+
+integrator int3 {
+    ota ota3
+    gain c3
+    r_input 200e3
+    load {int2 resonator}
+    r_sum 92e3
+}
+
 # FIRST OP-AMP
 # The bias input is held to 10 uA within 30 %, and every current of the op-amp follows it.
-# c1 is the first integrator's scaled gain from 'suksize scale' (doc/trim_study.md); its C1 and
-# bank are the op-amp's load.
+# Its load is the first integrator's C1 and bank at the scaled c1.
 ota ota {
-    c1 0.63625
+    integrator int1
     ugb_min 96e6
     pm_min 55
     gain_min 50
@@ -75,6 +108,67 @@ ota ota {
     verify_temps {-40 125}
     verify_vdds {1.62 1.98}
     verify_ibias {7e-6 10e-6 13e-6}
+}
+
+# SECOND AND THIRD OP-AMPS
+# Rows derived in doc/integrator.md. Their inputs are other integrators' outputs, which never
+# step, so they have no step slew bench; the integrators' ramp benches load them instead.
+# Their common-mode loops are the first op-amp's, judged by the kick bench in sign-off alone,
+# and they have no start-up bench.
+# The resistive loads leave the second stage most of the gain, so it is sized at three times
+# the pole ratio's least. The third is sized to the second's bandwidth and slew, because at its
+# own 8 MHz the second stage cannot hold 50 dB into the third integrator's 75 kohm. Sizing
+# verifies the extremes of bias alone; sign-off runs every bias.
+ota ota2 {
+    integrator int2
+    ugb_min 38e6
+    pm_min 55
+    gain_min 50
+    noise_max 200e-9
+    current_max 0.35e-3
+    slew_min 24e6
+    excursion_max 0.1
+    cm_decay_max 0.05
+    pair_gm_id_min 18
+    pair_gm_id_corner {tt 27 1.8}
+    sat_margin 0.05
+    ibias 10e-6
+    pole_ratio 3
+    step_slew 0
+    size_kick 0
+    start_bench 0
+    sizing_corner {ss 125 1.62 low low}
+    check_corners {{ss -40 1.62} {ff 125 1.98}}
+    verify_processes {{tt nom nom} {ss low low} {ff high high}}
+    verify_temps {-40 125}
+    verify_vdds {1.62 1.98}
+    verify_ibias {7e-6 13e-6}
+}
+
+ota ota3 {
+    integrator int3
+    ugb_min 38e6
+    pm_min 55
+    gain_min 50
+    noise_max 1000e-9
+    current_max 0.3e-3
+    slew_min 24e6
+    excursion_max 0.1
+    cm_decay_max 0.05
+    pair_gm_id_min 18
+    pair_gm_id_corner {tt 27 1.8}
+    sat_margin 0.05
+    ibias 10e-6
+    pole_ratio 3
+    step_slew 0
+    size_kick 0
+    start_bench 0
+    sizing_corner {ss 125 1.62 low low}
+    check_corners {{ss -40 1.62} {ff 125 1.98}}
+    verify_processes {{tt nom nom} {ss low low} {ff high high}}
+    verify_temps {-40 125}
+    verify_vdds {1.62 1.98}
+    verify_ibias {7e-6 13e-6}
 }
 
 # COMPARATOR

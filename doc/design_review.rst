@@ -91,9 +91,12 @@ Second review
      - Not built yet: listed under ``suksize:cell:bandgap``.
    * - 3. Bank switches are never simulated on at ss, −40 °C, 1.62 V with low RC.
      - serious
-     - A project configuration at ss, −40 °C, 1.62 V with low and typical RC, held to the
-       ``sndr`` and ``msa`` limits, and switches sized for it.
-     - Not built yet: listed under ``suksize:cell:integrator``.
+     - Switches sized for a pole above 5·fs at that corner, with their fingers rounded up.
+       A project configuration at ss, −40 °C, 1.62 V with low and typical RC, held to the
+       ``sndr`` and ``msa`` limits.
+     - The integrators' ``_switch_pole`` and ``_bank`` rows, which CI's ss corner runs at
+       −40 °C with every unit in, and ``bench-cold`` in ``tests/integrator.test`` on every
+       build. The project configuration is not built yet: listed under ``suksize:cell:ctdsm``.
    * - 4. The SNDR rows contain no thermal or flicker noise.
      - serious
      - ``.noise`` of the extracted first integrator and preamplifier at each corner,
@@ -459,3 +462,76 @@ benches, and from its first merged extraction (``doc/ota.md``).
      - None yet: not turned into a distortion figure. The modulator's SNDR rows will hold it.
      - Not covered until the modulator benches exist.
 
+
+Integrators
+-----------
+
+Cases found while the three integrators and the second and third op-amps were built, by runs
+of their benches on the schematic and on the merged extraction (``doc/integrator.md``). No
+separate reviewer read this work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1. The trim study read the R·C spread on a capacitor of the design's own c1. With c1
+       at its scaled value the spread moved, the operating range of α moved from 1.104 to
+       1.109, and the scaled gains that the study prints moved with it (c2 by 5 %).
+     - serious
+     - The spread is read on the capacitor of a gain of 1, whose edge adds more spread than
+       the scaled capacitors, and the study says whether the design's coefficients are its
+       own to 0.1 %.
+     - ``doc/trim_study.md``, rebuilt and compared by sign-off.
+   * - I2. The study's residual range is sampled in 5 °C steps, 0.826 to 0.999, while the rule
+       can leave anything from 0.8194 to 1.0 between samples. With a one-pass calibration on
+       the schematic netlist int1's α reached 0.9997 at ss, 125 °C.
+     - moderate
+     - The study prints the rule's range, checks it against the stable range, and the
+       integrator rows take it.
+     - ``int1_alpha``, ``int2_alpha``, ``int3_alpha`` and the study's refusal when the range
+       leaves the stable one.
+   * - I3. ngspice drops the ``res_xhigh_po`` temperature coefficients, so a drawn integrator's
+       R does not drift while the benches' sampled rule assumes it does. A code picked from the
+       R·C samples would take the simulated R·C 1.18 times too high at −40 °C and 0.78 times
+       too low at 125 °C.
+     - serious
+     - The integrator's ac bench calibrates from its own effective time constant, measured at
+       a code and then again at the code picked, as the calibration through the ports will.
+     - The ``_alpha`` rows. The op-amp benches' bench-level resistors still follow the
+       sampled rule.
+   * - I4. The first op-amp's step slew bench does not fit the later op-amps, whose inputs are
+       integrator outputs and never step. Sized against it, ota2 drew 458 µA and still missed
+       its slope.
+     - serious
+     - ota2 and ota3 have no step slew bench. Their integrators' ramp benches ramp the inputs
+       at the slope of the integrator before and hold the virtual grounds below the input that
+       moves two thirds of a half tail in the op-amp.
+     - ``int2_vg_swing`` and ``int3_vg_swing``.
+   * - I5. Finger widths of the bank switches were rounded to the nearest 10 nm, which left the
+       pole of int1's bits 1 and 2 and of every int2 bit 0.1 % under 5·fs.
+     - moderate
+     - Fingers are rounded up.
+     - ``switch-pole-int1`` and ``switch-pole-int2`` in ``tests/integrator.test`` and the
+       ``_switch_pole`` rows.
+   * - I6. The integrator benches' DC loop first used inductors, which stalled the ramp's time
+       step at ff, 125 °C, 1.98 V, and then gigaohms, through which junction leakage at 125 °C
+       pulled the virtual grounds to 60 mV.
+     - moderate
+     - 10 MΩ from each output to the far end of the opposite input resistor.
+     - The integrator rows at 125 °C.
+   * - I7. Each integrator is calibrated from its own time constant here, while the modulator
+       gives all three the first integrator's code. The op-amps' shares of the time constant
+       differ between integrators.
+     - moderate
+     - None yet. The modulator benches run with the shared code.
+     - Not built yet: listed under ``suksize:cell:ctdsm``.
+   * - I8. The virtual grounds carry 160 fF and 177 fF of wiring in int1, 100 to 140 fF more
+       than the first op-amp was sized for, and unequal.
+     - minor
+     - None. The rows are measured on the merged extraction with it.
+     - The first op-amp's rows run on its own extraction with the 60 fF allowance, not on
+       int1's.

@@ -112,6 +112,42 @@ test mim-too-small "a capacitor below the minimum side fails" -body {
     suksize::size::mim_size 1e-15
 } -returnCodes error -match glob -result {*2 um minimum*}
 
+# STEERED INPUT
+
+# The probe's M0A/MB of 6/2 gives each half 3 times the bias, and its RD is a 5.73/8 um bar.
+set probe_rd [expr {2000.0 * (8 - 0.0592) / 5.674 + 2 * 188.2 / (5.674 + 1.41)}]
+
+proc steering {fraction {gm_id 20} {ibias 10e-6} {res_factor 1.0}} {
+    set sizes [suksize::read_file tests/cases/ota_sizes_probe.tcl]
+    return [suksize::cells::ota::steering_input $sizes $ibias $fraction $gm_id $res_factor]
+}
+
+test steering-hand "half of 30 uA moved at gm/ID 20 takes 0.5*30 uA*RD + ln(3)/20" -body {
+    expr {abs([steering 0.5] / (0.5 * 30e-6 * $probe_rd + log(3) / 20) - 1) < 1e-9}
+} -result 1
+
+test steering-corner "13 uA of bias, gm/ID 10 and RD at 1.2 times its value all enter the hand value" -body {
+    set hand [expr {0.25 * 39e-6 * 1.2 * $probe_rd + log(1.25 / 0.75) / 10}]
+    expr {abs([steering 0.25 10 13e-6 1.2] / $hand - 1) < 1e-9}
+} -result 1
+
+test steering-near-one "a fraction of 0.999 is accepted" -body {
+    expr {abs([steering 0.999] / (0.999 * 30e-6 * $probe_rd + log(1.999 / 0.001) / 20) - 1) < 1e-9}
+} -result 1
+
+test steering-zero "a fraction of 0 is refused" -body {
+    steering 0
+} -returnCodes error -match glob -result {*between 0 and 1, not 0}
+
+test steering-one "a fraction of 1 is refused" -body {
+    steering 1
+} -returnCodes error -match glob -result {*between 0 and 1, not 1}
+
+test steering-no-rd "sizes without RD fail" -body {
+    set sizes [dict remove [suksize::read_file tests/cases/ota_sizes_probe.tcl] RD]
+    suksize::cells::ota::steering_input $sizes 10e-6 0.5 20 1.0
+} -returnCodes error -match glob -result {*RD*}
+
 # LOAD
 
 test load-hand "the load is the largest trim code of the scaled C1 at high density with R_next parallel R_sum1" -body {
@@ -121,6 +157,84 @@ test load-hand "the load is the largest trim code of the scaled C1 at high densi
     list [expr {abs([dict get $load c_load] / $c_expected - 1) < 1e-9}] \
         [expr {abs([dict get $load r_load] - 50e3 * 100e3 / 150e3) < 1e-6}]
 } -result {1 1}
+
+# KICK BENCH TIME STEP
+
+proc kick_step_ps {name {ugb ""}} {
+    set design [suksize::design::read designs/ctdsm.tcl]
+    if {$ugb ne ""} {
+        dict set design ota $name ugb_min $ugb
+    }
+    return [format %.2f [expr {[dict get [suksize::cells::ota::setup $design $name] kick_step] * 1e12}]]
+}
+
+proc setup_refusal {change} {
+    set design [suksize::design::read designs/ctdsm.tcl]
+    foreach {path value} $change {
+        if {$value eq "-"} {
+            dict unset design {*}$path
+        } else {
+            dict set design {*}$path $value
+        }
+    }
+    list [catch {suksize::cells::ota::setup $design ota2} message] $message
+}
+
+test kick-step-design "ota takes 20 ps and the 38 MHz ota2 and ota3 20 ps*96/38" -body {
+    lmap name {ota ota2 ota3} {kick_step_ps $name}
+} -result {20.00 50.53 50.53}
+
+test kick-step-slower "a 48 MHz ota2 takes 40 ps, and 95 MHz just below ota's own a little over 20 ps" -body {
+    list [kick_step_ps ota2 48e6] [kick_step_ps ota2 95e6]
+} -result {40.00 20.21}
+
+test kick-step-faster "a faster op-amp keeps 20 ps, just past 96 MHz and far past it" -body {
+    list [kick_step_ps ota 97e6] [kick_step_ps ota2 500e6]
+} -result {20.00 20.00}
+
+test kick-step-cap "the step stops at 60 ps just under 32 MHz and below, and is 59.81 ps just above" -body {
+    list [kick_step_ps ota2 32.1e6] [kick_step_ps ota2 31.9e6] [kick_step_ps ota3 1e6]
+} -result {59.81 60.00 60.00}
+
+test setup-no-integrator "an ota section without integrator is refused" -body {
+    setup_refusal {{ota ota2 integrator} -}
+} -result {1 {ota ota2 lacks integrator, the integrator whose load it is sized for}}
+
+test setup-other-ota "an ota sized for an integrator built around another op-amp is refused" -body {
+    setup_refusal {{ota ota2 integrator} int1}
+} -result {1 {ota ota2 is sized for integrator int1, which is built around ota}}
+
+test setup-no-ugb "an ota section without ugb_min is refused" -body {
+    setup_refusal {{ota ota2 ugb_min} -}
+} -match glob -result {1 {*lacks ugb_min}}
+
+test setup-ugb-not-positive "a ugb_min of 0 or below is refused with ugb_min named" -body {
+    lmap ugb {0 -38e6} {
+        lassign [setup_refusal [list {ota ota2 ugb_min} $ugb]] failed message
+        list $failed [string match *ugb_min* $message]
+    }
+} -result {{1 1} {1 1}}
+
+# BENCH DECKS
+
+test benches-names "ota2 and ota3 have no slew or start-up bench" -body {
+    dict keys [suksize::cells::ota::benches [suksize::design::read designs/ctdsm.tcl]]
+} -result {ota_ac ota_noise ota_op ota_slew ota_kick ota_start ota2_ac ota2_noise ota2_op ota2_kick ota3_ac ota3_noise ota3_op ota3_kick}
+
+test benches-switched "step_slew 0 drops ota's slew bench and start_bench 1 gives ota2 one" -body {
+    set design [suksize::design::read designs/ctdsm.tcl]
+    dict set design ota ota step_slew 0
+    dict set design ota ota2 start_bench 1
+    set names [dict keys [suksize::cells::ota::benches $design]]
+    list [expr {"ota_slew" in $names}] [expr {"ota_start" in $names}] [expr {"ota2_start" in $names}] [expr {"ota2_slew" in $names}]
+} -result {0 1 1 0}
+
+test benches-kick-step "the kick decks step at 20 ps for ota and 50.5 ps for ota2 and ota3" -body {
+    set decks [suksize::cells::ota::benches [suksize::design::read designs/ctdsm.tcl]]
+    lmap name {ota_kick ota2_kick ota3_kick} {
+        lindex [regexp -line -inline {^tran \S+} [dict get $decks $name]] 0
+    }
+} -result {{tran 20p} {tran 50.5p} {tran 50.5p}}
 
 # DESIGN FILE
 

@@ -247,6 +247,68 @@ test drifted-hand "the operating alpha follows the resistor drift within the win
         [near [dict get $high alpha] [expr {1 / 0.9}] 1e-12] [dict get $high temp_run]
 } -result {1 15 1 35}
 
+# RULE'S RANGE
+
+test rule-bounds-design "the design's bank leaves alpha from C_min/(C_min + C_unit) to 1" -body {
+    lassign [suksize::study::rule_bounds [suksize::trim::bank $design]] low high
+    list [near $low [expr {(1 / 1.5) / ((1 / 1.5) + (1 / 0.59 - 1 / 1.5) / 7)}] 1e-12] [near $low 0.81944 5e-6] $high
+} -result {1 1 1.0}
+
+# drawn is linear in the code, so its least ratio is always at code 1. A stand-in that reads each
+# code's capacitance from the bank gives the unequal steps that the search must also find.
+proc stepped_bounds {capacitances} {
+    rename ::suksize::trim::drawn ::suksize::trim::drawn_linear
+    proc ::suksize::trim::drawn {bank code} {
+        return [lindex [dict get $bank drawn] $code]
+    }
+    try {
+        return [suksize::study::rule_bounds [dict create drawn $capacitances top [expr {[llength $capacitances] - 1}] \
+            c_min [lindex $capacitances 0] c_unit [expr {[lindex $capacitances 1] - [lindex $capacitances 0]}]]]
+    } finally {
+        rename ::suksize::trim::drawn {}
+        rename ::suksize::trim::drawn_linear ::suksize::trim::drawn
+    }
+}
+
+test rule-bounds-steps "the least ratio is found at code 3 after 0.5, and at code 2 before 0.5" -body {
+    lmap capacitances {{1.0 1.05 2.1 5.25} {1.0 1.05 2.625 5.25}} {
+        lassign [stepped_bounds $capacitances] low high
+        list [near $low 0.4 1e-12] $high
+    }
+} -result {{1 1.0} {1 1.0}}
+
+test rule-bounds-no-unit "a bank without c_unit fails" -body {
+    suksize::study::rule_bounds [dict remove [suksize::trim::bank $design] c_unit]
+} -returnCodes error -match glob -result {*c_unit*}
+
+# A top that is not a number compares as a string, which every code passes, so the search is
+# run in an interpreter of its own with a command limit in place of a hang.
+test rule-bounds-garbled-top "a bank whose top code is not a number is refused" -setup {
+    interp create bounded
+    bounded eval [list lappend auto_path [file join $root lib]]
+    bounded eval {package require suksize}
+} -body {
+    interp limit bounded commands -value [expr {[bounded eval {info cmdcount}] + 100000}]
+    list [catch {bounded eval [list suksize::study::rule_bounds [dict replace [suksize::trim::bank $design] top three]]} message] $message
+} -cleanup {
+    interp delete bounded
+} -match glob -result {1 *top*}
+
+test reference-capacitance-hand "the reference is 1/(64 MHz * 50 kohm), with or without the design's c1" -body {
+    set full [suksize::design::read designs/ctdsm.tcl]
+    set doubled $full
+    dict set doubled coefficients c1 2.0
+    lmap given [list $design $full $doubled] {
+        near [suksize::study::reference_capacitance $given] 312.5e-15 1e-21
+    }
+} -result {1 1 1}
+
+test reference-capacitance-resistor "the reference halves with a 100 kohm input resistor" -body {
+    set changed $design
+    dict set changed network r_in 100e3
+    near [suksize::study::reference_capacitance $changed] 156.25e-15 1e-21
+} -result 1
+
 # SCALING
 
 test full-scale-hand "full scale is (1.2 V - 0.4 V) * 50k / 50k" -body {

@@ -16,7 +16,7 @@ proc ratio_for {code} {
 # BANK
 
 test bank-hand "the bank spans C_nominal/1.5 to C_nominal/0.59 in 7 steps" -body {
-    set c_nominal [expr {1.0 / (64e6 * 50e3)}]
+    set c_nominal [expr {1.0 / (64e6 * 0.63625 * 50e3)}]
     list [expr {abs([dict get $bank c_min] / ($c_nominal / 1.5) - 1) < 1e-12}] \
         [expr {abs([suksize::trim::drawn $bank 7] / ($c_nominal / 0.59) - 1) < 1e-12}] \
         [dict get $bank top]

@@ -32,8 +32,8 @@ proc suksize::benches::main {args} {
     set design [suksize::design::read [suksize::design_file [lindex $args 0]]]
     set name [dict get $design design]
     set decks [dict create]
-    foreach entry [suksize::cell::of_design $design] {
-        lassign $entry type cell
+    set types [lsort -unique [lmap entry [suksize::cell::of_design $design] {lindex $entry 0}]]
+    foreach type $types {
         dict for {bench text} [suksize::cell::call $type benches $design] {
             if {[dict exists $decks $bench]} {
                 suksize::fail "two cells write a bench named $bench"

@@ -140,6 +140,33 @@ proc suksize::cell::check_definition {type} {
     }
 }
 
+# A cell file whose devices follow its design section defines configure, which sets its
+# sections for one instance; the stages call this before they read them.
+proc suksize::cell::instance {type design name} {
+    if {![exists $type]} {
+        suksize::fail "no cell file for '$type' under lib/suksize/cells"
+    }
+    if {[llength [info procs ::suksize::cells::${type}::configure]] == 0} {
+        return
+    }
+    ::suksize::cells::${type}::configure $design $name
+    if {[catch {check_definition $type} message]} {
+        suksize::fail "$type $name: $message"
+    }
+}
+
+# Other cells that a cell instantiates, as {instance cell nets ...}
+proc suksize::cell::subcells {type} {
+    if {![exists $type]} {
+        suksize::fail "no cell file for '$type' under lib/suksize/cells"
+    }
+    set space ::suksize::cells::$type
+    if {![info exists ${space}::subcells]} {
+        return {}
+    }
+    return [set ${space}::subcells]
+}
+
 proc suksize::cell::exists {type} {
     variable types
     return [expr {$type in $types}]
@@ -182,6 +209,17 @@ proc suksize::cell::of_design {design} {
         }
     }
     return $result
+}
+
+# Names of the design's cells of one type
+proc suksize::cell::named {design type} {
+    set names {}
+    foreach entry [of_design $design] {
+        if {[lindex $entry 0] eq $type} {
+            lappend names [lindex $entry 1]
+        }
+    }
+    return $names
 }
 
 # The design's cells that a stage works on: all of them, or the one named.
@@ -230,6 +268,7 @@ proc suksize::cell::from_command {stage arguments} {
     set result {}
     foreach entry $cells {
         lassign $entry type cell
+        instance $type $design $cell
         set dir [suksize::build_dir [dict get $design design] $cell]
         set path $sizes_file
         if {$path eq ""} {
@@ -293,6 +332,9 @@ proc suksize::cell::netlist {type sizes {name ""}} {
             suksize::fail "no size for $device"
         }
         lappend lines [spice_line $device $kind $nets [dict get $sizes $device]]
+    }
+    foreach {instance cell nets} [subcells $type] {
+        lappend lines "X$instance [join $nets] $cell"
     }
     lappend lines ".ends $name"
     return [join $lines \n]\n

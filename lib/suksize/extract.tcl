@@ -13,6 +13,7 @@ proc suksize::extract::main {args} {
     set name [dict get $design design]
     foreach entry [suksize::cell::chosen $design $only] {
         lassign $entry type cell
+        suksize::cell::instance $type $design $cell
         set dir [file join $suksize::root build $name $cell]
         set ports [suksize::cell::get $type ports]
         set result [cell $cell [file join $dir $cell.gds] $ports [file join $dir ${cell}_merged.spice]]

@@ -14,6 +14,7 @@ proc suksize::guard::main {args} {
     set failed {}
     foreach entry [suksize::cell::chosen $design $only] {
         lassign $entry type cell
+        suksize::cell::instance $type $design $cell
         set dir [suksize::build_dir [dict get $design design] $cell]
         set gds [file join $dir $cell.gds]
         set result [run_rule $gds $cell [suksize::cell::get $type guards] [file join $dir guard]]

@@ -15,6 +15,7 @@ namespace eval suksize::layout {
     variable quiet {}
     variable balance 0
     variable quarter {}
+    variable subcells {}
 
     # Fold limits (um)
     variable row_limit 28.0
@@ -51,6 +52,9 @@ namespace eval suksize::layout {
         cap_stub_width 0.42
         cap_drop 2.0
         label_length 0.8
+        block_gap 2.0
+        strap_clear 1.0
+        strap_space 0.6
     }
 
     variable magic_timeout 900
@@ -58,13 +62,26 @@ namespace eval suksize::layout {
 
 # COMMAND LINE
 
+# A cell built around others is drawn after them, since it places their GDS.
 proc suksize::layout::main {args} {
     lassign [suksize::cell::from_command layout $args] design cells
+    set first {}
+    set last {}
     foreach entry $cells {
+        lassign $entry type cell
+        suksize::cell::instance $type $design $cell
+        if {[llength [suksize::cell::subcells $type]]} {
+            lappend last $entry
+        } else {
+            lappend first $entry
+        }
+    }
+    foreach entry [concat $first $last] {
         lassign $entry type cell dir sizes
+        suksize::cell::instance $type $design $cell
         bind $type $cell
         set script [file join $dir ${cell}_layout.tcl]
-        suksize::write_file $script [magic_script $sizes]
+        suksize::write_file $script [magic_script $sizes [views $design]]
         run_magic $dir [file tail $script]
         puts "wrote [suksize::relative [file join $dir $cell.gds]] and [suksize::relative [file join $dir $cell.mag]]"
     }
@@ -83,9 +100,40 @@ proc suksize::layout::bind {type {name ""}} {
     variable devices [suksize::cell::get $type devices]
     variable floorplan [suksize::cell::get $type floorplan]
     variable guards [suksize::cell::get $type guards]
+    variable subcells [suksize::cell::subcells $type]
     dict for {key value} [suksize::cell::wiring $type] {
         variable $key $value
     }
+}
+
+# Subcells of the bound cell as drawn: {instance cell gds dir ports nets}, where ports are the
+# subcell's own and nets those of this cell that they meet. Each must have been drawn already.
+proc suksize::layout::views {design} {
+    variable cell
+    variable subcells
+    set result {}
+    foreach {instance name nets} $subcells {
+        set type ""
+        foreach entry [suksize::cell::of_design $design] {
+            if {[lindex $entry 1] eq $name} {
+                set type [lindex $entry 0]
+            }
+        }
+        if {$type eq ""} {
+            suksize::fail "$cell places $name as $instance, and design [dict get $design file] has no cell $name"
+        }
+        set ports [suksize::cell::get $type ports]
+        if {[llength $ports] != [llength $nets]} {
+            suksize::fail "$cell wires [llength $nets] nets to $instance, and $name has [llength $ports] ports"
+        }
+        set dir [file join $suksize::root build [dict get $design design] $name]
+        set gds [file join $dir $name.gds]
+        if {![file isfile $gds]} {
+            suksize::fail "$cell is drawn around $name, and [suksize::relative $gds] does not exist; run 'bin/suksize layout [dict get $design file] $name' first"
+        }
+        lappend result [list $instance $name [file normalize $gds] ../$name $ports $nets]
+    }
+    return $result
 }
 
 # FLOORPLAN
@@ -691,14 +739,21 @@ proc suksize::layout::proc_text {name} {
     return "proc $name [list $arguments] {[info body $name]}\n"
 }
 
-proc suksize::layout::magic_script {sizes} {
+proc suksize::layout::magic_script {sizes {views {}}} {
     variable cell
+    variable subcells
     variable balance
     variable ports
     variable outputs
     variable rules
     variable quiet
     variable mirrored
+    if {[llength $views] != [llength $subcells] / 3} {
+        suksize::fail "$cell places [expr {[llength $subcells] / 3}] subcells, and the layout was given [llength $views]"
+    }
+    if {[llength $views] > 1} {
+        suksize::fail "$cell places [llength $views] subcells; the layout draws one at most"
+    }
     set rows [centre_rows [plan $sizes]]
     set channels [channels $rows]
     lassign [trunks $channels] left right
@@ -734,8 +789,14 @@ proc suksize::layout::magic_script {sizes} {
     append text "set trunks [list [dict create left $left right $right]]\n"
     append text "set ports [list $ports]\n"
     append text "set outputs [list $outputs]\n\n"
+    append text "# SUBCELLS\n"
+    append text "set views {\n"
+    foreach view $views {
+        append text "    [list $view]\n"
+    }
+    append text "}\n\n"
     append text "# BUILD\n"
-    append text "if {\[catch {suksize::layout::magic::build [list $cell] \$units \$rows \$channels \$trunks \$ports \$outputs} message\]} {\n"
+    append text "if {\[catch {suksize::layout::magic::build [list $cell] \$units \$rows \$channels \$trunks \$ports \$outputs \$views} message\]} {\n"
     append text "    puts stderr \"layout failed: \$message\"\n"
     append text "    puts stderr \$::errorInfo\n"
     append text "    exit 1\n"
@@ -753,7 +814,11 @@ proc suksize::layout::run_magic {dir script} {
     set log [file join $dir ${cell}_layout.log]
     set code [suksize::run_magic $dir $script $log $magic_timeout]
     if {$code != 0} {
-        suksize::fail "Magic failed (exit $code) on [suksize::relative [file join $dir $script]]; see [suksize::relative $log]"
+        set message "Magic failed (exit $code) on [suksize::relative [file join $dir $script]]"
+        if {[file readable $log] && [regexp -line {^layout failed: (.*)$} [suksize::read_file $log] -> reason]} {
+            append message ": $reason"
+        }
+        suksize::fail "$message; see [suksize::relative $log]"
     }
     foreach output [list $cell.gds $cell.mag] {
         if {![file exists [file join $dir $output]]} {
@@ -830,11 +895,16 @@ proc suksize::layout::magic::via2 {x y {width 0.34} {height 0.28}} {
     centred m3 $x $y $width [expr {$height + 0.1}]
 }
 
-proc suksize::layout::magic::via3 {x y} {
-    set width [rule cap_stub_width]
-    centred via3 $x $y 0.32 0.32
-    centred m3 $x $y $width $width
-    centred m4 $x $y $width $width
+proc suksize::layout::magic::via3 {x y {width ""} {height ""}} {
+    if {$width eq ""} {
+        set width [rule cap_stub_width]
+    }
+    if {$height eq ""} {
+        set height $width
+    }
+    centred via3 $x $y [expr {$width - 0.1}] [expr {$height - 0.1}]
+    centred m3 $x $y $width $height
+    centred m4 $x $y $width $height
 }
 
 # TAPS
@@ -1508,15 +1578,178 @@ proc suksize::layout::magic::ports {ports outputs port_top} {
     }
 }
 
+# SUBCELLS
+
+# Outer edges of the p-tap ring of a cell read from GDS and the boxes of its port labels, in um
+proc suksize::layout::magic::port_boxes {name ports} {
+    load $name
+    select top cell
+    if {[catch {area_of psd [microns [box values]]} ring]} {
+        error "$name has no p-tap ring"
+    }
+    select clear
+    select area labels
+    set boxes [dict create]
+    foreach text [setlabel text] box [setlabel box] {
+        if {$text ni $ports} {
+            continue
+        }
+        set box [microns $box]
+        if {[dict exists $boxes $text] && [dict get $boxes $text] ne $box} {
+            error "$name labels its port $text in two places"
+        }
+        dict set boxes $text $box
+    }
+    select clear
+    foreach port $ports {
+        if {![dict exists $boxes $port]} {
+            error "$name has no label for its port $port"
+        }
+    }
+    return [list $ring $boxes]
+}
+
+# Strap order from the bottom up. A riser from the subcell that would meet the trunk of another
+# net coming down must end on a lower strap than that trunk.
+proc suksize::layout::magic::strap_order {straps} {
+    set pad [rule cap_stub_width]
+    set count [llength $straps]
+    set below [lrepeat $count {}]
+    for {set a 0} {$a < $count} {incr a} {
+        for {set b 0} {$b < $count} {incr b} {
+            if {$a == $b} {
+                continue
+            }
+            set riser [lindex $straps $a]
+            set trunk [lindex $straps $b]
+            set reach [expr {(max([dict get $riser from_width], $pad) + max([dict get $trunk to_width], $pad)) / 2.0 + 0.3}]
+            if {abs([dict get $riser from] - [dict get $trunk to]) < $reach} {
+                lset below $b [linsert [lindex $below $b] end $a]
+            }
+        }
+    }
+    set order {}
+    set placed {}
+    while {[llength $order] < $count} {
+        set ready {}
+        for {set index 0} {$index < $count} {incr index} {
+            if {$index ni $placed && [llength [lmap other [lindex $below $index] {expr {$other in $placed ? [continue] : $other}}]] == 0} {
+                lappend ready $index
+            }
+        }
+        if {[llength $ready] == 0} {
+            set left {}
+            for {set index 0} {$index < $count} {incr index} {
+                if {$index ni $placed} {
+                    lappend left [dict get [lindex $straps $index] net]
+                }
+            }
+            error "the straps of [join $left {, }] cross each other's risers"
+        }
+        foreach index $ready {
+            lappend order [lindex $straps $index]
+            lappend placed $index
+        }
+    }
+    return $order
+}
+
+# Place a subcell under the rows with its left ring in line with theirs, and join each of its
+# port trunks to the trunk of the same net. A trunk in the same place runs straight on, and the
+# others meet on metal-4 straps in the gap between the two rings. The subcell must come from
+# this engine, which labels each port at the top of its trunk.
+proc suksize::layout::magic::join_subcell {cell view frame} {
+    variable trunk_x
+    variable trunk_y
+    lassign $view instance name gds dir ports nets
+    lassign [port_boxes $name $ports] ring boxes
+    load $cell
+    lassign $ring x0 y0 x1 y1
+    set half_tap [expr {[rule tap_width] / 2.0}]
+    set x_shift [expr {-$x0 - $half_tap}]
+
+    # Straight runs and straps
+    set straight {}
+    set straps {}
+    foreach port $ports net $nets {
+        if {![dict exists $trunk_x $net]} {
+            error "$instance meets $net, which has no trunk in $cell"
+        }
+        lassign [dict get $boxes $port] lx0 ly0 lx1 ly1
+        set from [expr {$x_shift + ($lx0 + $lx1) / 2.0}]
+        set from_width [expr {$lx1 - $lx0}]
+        set to [dict get $trunk_x $net]
+        if {abs($from - $to) < 0.003 && abs($from_width - [trunk_width $net]) < 0.003} {
+            lappend straight $net $ly1
+        } else {
+            set height [expr {[supply $net] ? [rule supply_trunk_width] : [rule cap_stub_width]}]
+            lappend straps [dict create net $net from $from from_width $from_width top $ly1 \
+                to $to to_width [trunk_width $net] height $height]
+        }
+    }
+
+    # Strap heights above the subcell's ring, then the gap
+    set levels {}
+    set y [rule strap_clear]
+    foreach strap [strap_order $straps] {
+        set height [dict get $strap height]
+        lappend levels [dict replace $strap level [expr {$y + $height / 2.0}]]
+        set y [expr {$y + $height + [rule strap_space]}]
+    }
+    set gap [snap [expr {max([rule block_gap], $y - [rule strap_space] + [rule strap_clear])}]]
+    set gap_bottom [expr {-$half_tap - $gap}]
+    set y_shift [expr {$gap_bottom - $y1}]
+
+    box values [snap $x_shift]um [snap $y_shift]um [snap $x_shift]um [snap $y_shift]um
+    getcell $name child 0 0
+    identify $instance
+    select clear
+    cellname filepath $name $dir
+
+    foreach {net top} $straight {
+        dict lappend trunk_y $net [expr {$y_shift + $top}]
+    }
+    set pad [rule cap_stub_width]
+    foreach strap $levels {
+        dict with strap {}
+        set y [expr {$gap_bottom + $level}]
+        rect m3 [expr {$from - $from_width / 2.0}] [expr {$y_shift + $top - 0.3}] [expr {$from + $from_width / 2.0}] $y
+        via3 $from $y [expr {max($from_width, $pad)}] $height
+        via3 $to $y [expr {max($to_width, $pad)}] $height
+        set half [expr {max(abs($from - $to) + $pad, 0.6) / 2.0}]
+        set middle [expr {($from + $to) / 2.0}]
+        rect m4 [expr {$middle - $half}] [expr {$y - $height / 2.0}] [expr {$middle + $half}] [expr {$y + $height / 2.0}]
+        dict lappend trunk_y $net $y
+    }
+
+    # Tap bands across the gap make one p-tap ring of the two
+    set subcell_ring [expr {$gap_bottom - $half_tap}]
+    set right [expr {min([dict get $frame right], $x_shift + $x1 - $half_tap)}]
+    foreach x [list 0.0 $right] {
+        tap_band p [expr {$x - $half_tap}] $subcell_ring [expr {$x + $half_tap}] 0.0
+    }
+}
+
 # TOP LEVEL
 
-proc suksize::layout::magic::build {cell units rows channel_list trunks ports outputs} {
+proc suksize::layout::magic::build {cell units rows channel_list trunks ports outputs {views {}}} {
     variable shapes [dict create]
     variable channels $channel_list
     variable track_y [dict create]
     variable trunk_x [dict create]
     variable trunk_y [dict create]
     variable right_nets [dict get $trunks right]
+
+    # Subcells are read as read-only cells, so that their GDS is copied out unchanged.
+    foreach view $views {
+        lassign $view instance name gds
+        gds readonly true
+        gds read $gds
+        gds readonly false
+        if {$name ni [cellname list allcells]} {
+            error "$gds holds no cell $name"
+        }
+    }
     load $cell -silent
     drc off
     dict for {unit spec} $units {
@@ -1570,6 +1803,9 @@ proc suksize::layout::magic::build {cell units rows channel_list trunks ports ou
     check_stubs
     draw_tracks $ports
     rings $frame
+    foreach view $views {
+        join_subcell $cell $view $frame
+    }
     set port_top [expr {[dict get $frame top] - [rule ring_offset]}]
     trunks [concat [dict get $trunks left] $right_nets] $ports $port_top
     ports $ports $outputs $port_top

@@ -23,6 +23,13 @@ proc suksize::schematic::main {args} {
     lassign [suksize::cell::from_command schematic $args] design cells
     foreach entry $cells {
         lassign $entry type cell dir sizes
+        suksize::cell::instance $type $design $cell
+        if {[llength [suksize::cell::subcells $type]]} {
+            set spice [file join $dir $cell.spice]
+            suksize::write_file $spice [hierarchy $design $type $cell $sizes]
+            puts "wrote [suksize::relative $spice]"
+            continue
+        }
         set schematic [file join $dir $cell.sch]
         suksize::write_file $schematic [drawing $type $sizes]
         puts "wrote [suksize::relative $schematic]"
@@ -243,6 +250,36 @@ proc suksize::schematic::netlist {schematic} {
     regsub -line {^\*\* sch_path: .*$} $text "** sch_path: [suksize::relative $schematic]" text
     suksize::write_file $spice $text
     return $spice
+}
+
+# A cell built around other cells is netlisted as SPICE: its own devices, then the .subckt of
+# every cell it instantiates, read from that cell's netlist in the same build.
+proc suksize::schematic::hierarchy {design type cell sizes} {
+    set lines [list "* $cell, written by bin/suksize schematic from its devices and the netlists of its subcells"]
+    lappend lines [string trimright [suksize::cell::netlist $type $sizes $cell]]
+    set seen {}
+    foreach {instance subcell nets} [suksize::cell::subcells $type] {
+        if {$subcell in $seen} {
+            continue
+        }
+        lappend seen $subcell
+        set path [file join [suksize::build_dir [dict get $design design] $subcell] $subcell.spice]
+        if {![file isfile $path]} {
+            suksize::fail "$cell needs the netlist of $subcell, and [suksize::relative $path] does not exist; run 'bin/suksize schematic' for $subcell first"
+        }
+        set text \n[suksize::read_file $path]
+        set start [string first "\n.subckt $subcell " $text]
+        set stop [string first "\n.ends" $text $start]
+        if {$start < 0 || $stop < 0} {
+            suksize::fail "[suksize::relative $path] holds no .subckt $subcell ... .ends block"
+        }
+        set end [string first \n $text [expr {$stop + 1}]]
+        if {$end < 0} {
+            set end [string length $text]
+        }
+        lappend lines "" [string range $text [expr {$start + 1}] [expr {$end - 1}]]
+    }
+    return [join $lines \n]\n
 }
 
 # Fail unless the netlist holds the cell exactly as suksize::cell::netlist draws it.

@@ -215,6 +215,7 @@ proc suksize::size::main {args} {
         foreach stale {sizes.tcl sizing.md} {
             file delete -force [file join $dir $stale]
         }
+        suksize::cell::instance $type $design $cell
         set work [file join $dir size_runs]
         file delete -force $work
         set result [suksize::cell::call $type size $design $cell $work]

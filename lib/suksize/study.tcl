@@ -144,17 +144,25 @@ proc suksize::study::residuals {design} {
     variable temperatures
     set bank [suksize::trim::bank $design]
     set spread [suksize::trim::kit_spread]
+    set reference [reference_capacitance $design]
     set rows {}
     foreach corner $rc_corners {
         lassign $corner name r_level c_level
         foreach temp $temperatures {
-            set ratio [suksize::trim::rc_ratio $spread $r_level $c_level $temp [dict get $bank c_nominal]]
+            set ratio [suksize::trim::rc_ratio $spread $r_level $c_level $temp $reference]
             set code [suksize::trim::code $bank $ratio]
             set alpha [expr {[dict get $bank c_nominal] / ($ratio * [suksize::trim::drawn $bank $code])}]
             lappend rows [dict create corner $name r $r_level c $c_level temp $temp ratio $ratio code $code alpha $alpha]
         }
     }
     return [list $rows $spread $bank]
+}
+
+# The spread is read for the capacitor that a gain of 1 would need. The scaled gains are larger
+# capacitors, whose edges add less spread, and taking their own size would tie the study's
+# ranges, and so the gains, to the gains themselves.
+proc suksize::study::reference_capacitance {design} {
+    return [dict get [suksize::trim::bank $design 1.0] c_nominal]
 }
 
 # The alpha that each calibrated code reaches when the temperature then moves by up to the
@@ -171,6 +179,25 @@ proc suksize::study::drifted {rows spread window} {
         }
     }
     return $result
+}
+
+# Extremes of alpha that the rule can leave between codes: a ratio just past a code's boundary
+# leaves the code below it over the next one, and a ratio equal to a code's own leaves 1.
+proc suksize::study::rule_bounds {bank} {
+    set top [dict get $bank top]
+    if {![string is integer -strict $top] || $top < 1} {
+        suksize::fail "bank top code must be a whole number of at least 1, not '$top'"
+    }
+    foreach key {c_min c_unit} {
+        if {![string is double -strict [dict get $bank $key]] || [dict get $bank $key] <= 0} {
+            suksize::fail "bank $key must be a positive number, not '[dict get $bank $key]'"
+        }
+    }
+    set low 1.0
+    for {set code 1} {$code <= [dict get $bank top]} {incr code} {
+        set low [expr {min($low, [suksize::trim::drawn $bank [expr {$code - 1}]] / [suksize::trim::drawn $bank $code])}]
+    }
+    return [list $low 1.0]
 }
 
 proc suksize::study::extremes {rows key} {
@@ -488,6 +515,7 @@ proc suksize::study::trim_study {path} {
     }
     dict set study inside $inside
     dict set study window_inside [within $margin_range [dict get $run_low alpha] [dict get $run_high alpha]]
+    dict set study rule_inside [within $margin_range {*}[rule_bounds $bank]]
     return $study
 }
 
@@ -547,7 +575,7 @@ proc suksize::study::markdown {path study} {
     lappend lines "## RC spread" ""
     lappend lines "The spread is read from the kit's model files under `\$PDK_ROOT/sky130A/libs.tech/combined` at corner factor 1. The resistor body's sheet resistance is [number [dict get $spread res low] 0], [number [dict get $spread res nom] 0] and [number [dict get $spread res high] 0] Ω/sq at the low, nominal and high corners. Its temperature coefficients are TC1 = [format %.3g [dict get $spread tc1_offset]] [format %+.3g [dict get $spread tc1_slope]]·Rsheet per K and TC2 = [format %.3g [dict get $spread tc2]] per K² about [number [dict get $spread tnom] 0] °C. ngspice drops these coefficients for this model, because the body is a voltage-dependent expression, so the study applies them itself. The MiM area capacitance is [format %.3g [dict get $spread sw_cap_mim_ca low]], [format %.3g [dict get $spread sw_cap_mim_ca nom]] and [format %.3g [dict get $spread sw_cap_mim_ca high]] F/µm² with an edge growth of [number [expr {[dict get $spread sw_cap_mim_dw low] * 1e6}] 3], [number [expr {[dict get $spread sw_cap_mim_dw nom] * 1e6}] 3] and [number [expr {[dict get $spread sw_cap_mim_dw high] * 1e6}] 3] µm, and the kit gives it no temperature coefficient."
     lappend lines ""
-    lappend lines "The ratio below is R·C relative to tt at 27 °C for one square capacitor of the first integrator's nominal [number [expr {[dict get $bank c_nominal] * 1e15}] 1] fF. The resistor's end resistance and width bias are left out."
+    lappend lines "The ratio below is R·C relative to tt at 27 °C for one square capacitor of [number [expr {[reference_capacitance $design] * 1e15}] 1] fF, the first integrator's at a gain of 1. Its edge adds more spread than the larger capacitors of the scaled gains. The resistor's end resistance and width bias are left out."
     lappend lines ""
     lappend lines "| R, C corner | −40 °C | 27 °C | 125 °C | Least | Greatest |" "|---|---|---|---|---|---|"
     foreach corner $rc_corners {
@@ -560,7 +588,7 @@ proc suksize::study::markdown {path study} {
             }
         }
         foreach temp {-40 27 125} {
-            lappend cells [number [suksize::trim::rc_ratio $spread $r_level $c_level $temp [dict get $bank c_nominal]] 3]
+            lappend cells [number [suksize::trim::rc_ratio $spread $r_level $c_level $temp [reference_capacitance $design]] 3]
         }
         lassign [extremes $subset ratio] least greatest
         lappend cells [number [dict get $least ratio] 3] [number [dict get $greatest ratio] 3]
@@ -581,6 +609,8 @@ proc suksize::study::markdown {path study} {
     lappend lines ""
     lappend lines "## Residual error" ""
     lappend lines "With each corner and temperature trimmed by the rule, the residual α = nominal RC / trimmed RC runs from [number $alpha_low 3] ([dict get $low corner], [number [dict get $low temp] 0] °C, ratio [number [dict get $low ratio] 3], code [dict get $low code]) to [number $alpha_high 3] ([dict get $high corner], [number [dict get $high temp] 0] °C, ratio [number [dict get $high ratio] 3], code [dict get $high code]). An α above 1 means integrators that run fast."
+    lassign [rule_bounds $bank] rule_low rule_high
+    lappend lines "" "These are samples in 5 °C steps. Between them the rule can leave α anywhere from [number $rule_low 4], the fixed part over the fixed part and one unit, where a ratio lies just below [number [expr {[dict get $bank c_nominal] / [dict get $bank c_min]}] 3], up to [number $rule_high 4], where a ratio equals a code's own. The integrator rows take this range."
     lappend lines ""
     lappend lines "A code must then hold while the temperature moves by up to $window °C, the design's calibration window. Over that window α runs from [number [dict get $run_low alpha] 3] ([dict get $run_low corner], calibrated at [number [dict get $run_low temp] 0] °C, running at [number [dict get $run_low temp_run] 0] °C) to [number [dict get $run_high alpha] 3] ([dict get $run_high corner], calibrated at [number [dict get $run_high temp] 0] °C, running at [number [dict get $run_high temp_run] 0] °C). This is the operating range of α."
     lappend lines ""
@@ -606,10 +636,19 @@ proc suksize::study::markdown {path study} {
     }
     lappend lines ""
     lappend lines "Here c1 is the first integrator's input and DAC gain (Ts over Rin·C1), c2 and c3 are the gains from one integrator to the next, g23 is the resonator's feedback into the second integrator, a1 to a3 are the feed-forward weights and k0 the direct path."
-    if {[dict exists $design coefficients c1]} {
-        set c1_design [suksize::design::value $design {coefficients c1}]
-        set fill [expr {$c1_design / [dict get $coefficients c1]}]
-        lappend lines "The design file still sizes the first integrator for c1 = [number $c1_design 3], which would drive x1 to [number $fill 2] times its linear range at −3 dBFS. The first integrator's capacitor must grow by that factor when the integrator cell is built, and the first op-amp must then be sized for the larger load."
+    set stale {}
+    dict for {name value} $coefficients {
+        if {[dict exists $design coefficients $name]} {
+            set given [suksize::design::value $design [list coefficients $name]]
+            if {abs($given / $value - 1) > 1e-3} {
+                lappend stale "$name = [number $given 5]"
+            }
+        }
+    }
+    if {[llength $stale]} {
+        lappend lines "The design file's coefficients differ from these: [join $stale {, }]."
+    } else {
+        lappend lines "The design file's coefficients are these, to 0.1 %."
     }
     lappend lines ""
     lappend lines "## Sweep of the residual" ""
@@ -631,7 +670,7 @@ proc suksize::study::markdown {path study} {
         lappend lines "| $label | [number $alpha 3] | [number [dict get $end sqnr sndr_db] 1] | [join [verdict_cells [dict get $end margin]] { | }] |"
     }
     lappend lines ""
-    foreach key {inside window_inside} label {"residual range" "operating range"} {
+    foreach key {inside rule_inside window_inside} label {"residual range" "rule's range" "operating range"} {
         if {[dict get $study $key]} {
             lappend lines "The $label lies inside the stable range with 1 dB of margin."
         } else {
@@ -639,7 +678,7 @@ proc suksize::study::markdown {path study} {
         }
     }
     lappend lines ""
-    if {[dict get $study inside] && [dict get $study window_inside]} {
+    if {[dict get $study inside] && [dict get $study rule_inside] && [dict get $study window_inside]} {
         lappend lines "The design is accepted."
     } else {
         lappend lines "The design is refused."
@@ -699,6 +738,8 @@ proc suksize::study::trim_main {args} {
     set lines [list "study = [suksize::relative $out]" \
         [suksize::loop::line alpha_residual_low [format %.4f [dict get $prepared low alpha]]] \
         [suksize::loop::line alpha_residual_high [format %.4f [dict get $prepared high alpha]]] \
+        [suksize::loop::line alpha_rule_low [format %.4f [lindex [rule_bounds [dict get $prepared bank]] 0]]] \
+        [suksize::loop::line alpha_rule_high [format %.4f [lindex [rule_bounds [dict get $prepared bank]] 1]]] \
         [suksize::loop::line alpha_operating_low [format %.4f [dict get $prepared run_low alpha]]] \
         [suksize::loop::line alpha_operating_high [format %.4f [dict get $prepared run_high alpha]]] \
         [suksize::loop::line alpha_stable_low [format %.4f [lindex $row_low 0]]] \
@@ -714,6 +755,9 @@ proc suksize::study::trim_main {args} {
     puts [join $lines \n]
     if {![dict get $study inside]} {
         suksize::fail "the residual range [format %.4f [dict get $prepared low alpha]] to [format %.4f [dict get $prepared high alpha]] is not inside the stable range [format %.4f [lindex $margin_low 0]] to [format %.4f [lindex $margin_high 0]] with 1 dB of margin"
+    }
+    if {![dict get $study rule_inside]} {
+        suksize::fail "the rule's range [join [lmap value [rule_bounds [dict get $prepared bank]] {format %.4f $value}] { to }] is not inside the stable range [format %.4f [lindex $margin_low 0]] to [format %.4f [lindex $margin_high 0]] with 1 dB of margin"
     }
     if {![dict get $study window_inside]} {
         suksize::fail "the operating range [format %.4f [dict get $prepared run_low alpha]] to [format %.4f [dict get $prepared run_high alpha]] over a [dict get $prepared window] C window is not inside the stable range [format %.4f [lindex $margin_low 0]] to [format %.4f [lindex $margin_high 0]] with 1 dB of margin"

@@ -11,11 +11,16 @@ namespace eval suksize::trim {
 
 # BANK
 
-# Drawn capacitance of the first integrator for every code: the smallest code serves the
-# highest R*C product and the largest code the lowest.
-proc suksize::trim::bank {design {c1 ""}} {
+# Drawn capacitance of an integrator for every code: the smallest code serves the highest R*C
+# product and the largest code the lowest. The first integrator's gain and input resistor are
+# the defaults.
+proc suksize::trim::bank {design {c1 ""} {r_in ""}} {
     set fs [suksize::design::value $design {loop fs}]
-    set r_in [suksize::design::value $design {network r_in}]
+    if {$r_in eq ""} {
+        set r_in [suksize::design::value $design {network r_in}]
+    } elseif {[suksize::number $r_in "input resistor"] <= 0} {
+        suksize::fail "input resistor must be positive, not $r_in"
+    }
     if {$c1 ne ""} {
         set c1 [suksize::number $c1 "c1"]
         if {$c1 <= 0} {
@@ -67,7 +72,8 @@ proc suksize::trim::switches {design bank} {
         set unit [expr {(1 << $bit) * [dict get $bank c_unit] * $cap_high}]
         set width [expr {10.0 * $ron * 2 * acos(-1) * $ratio * $fs * $unit}]
         set fingers [expr {max(1, int(ceil($width / $finger - 1e-9)))}]
-        lappend switches [dict create w [suksize::size::grid [expr {$width / $fingers}]] l 0.15 m $fingers]
+        set finger_width [expr {ceil($width / $fingers / 0.01 - 1e-9) * 0.01}]
+        lappend switches [dict create w [format %.2f $finger_width] l 0.15 m $fingers]
     }
     return $switches
 }
@@ -106,7 +112,7 @@ proc suksize::trim::bench_devices {bank} {
     variable sample_side
     set resistor [suksize::size::xres_size [dict get $bank r_in]]
     set model [suksize::cell::kit_name xres [dict get $resistor w]]
-    return [format {* trim sample: an input resistor and a MiM unit of the first integrator
+    return [format {* trim sample: an input resistor and a MiM unit of the integrator
 XRSAMPLE rsample 0 0 %s L=%s
 IRSAMPLE 0 rsample 1u
 XCSAMPLE 0 0 sky130_fd_pr__cap_mim_m3_1 W=%g L=%g

@@ -605,13 +605,10 @@ proc suksize::cells::comparator::deck {name setup} {
 proc suksize::cells::comparator::benches {design} {
     variable bench_names
     set decks [dict create]
-    foreach entry [suksize::cell::of_design $design] {
-        lassign $entry type name
-        if {$type eq "comparator"} {
-            set setup [setup $design $name]
-            foreach bench $bench_names {
-                dict set decks $bench [deck $bench $setup]
-            }
+    foreach name [suksize::cell::named $design comparator] {
+        set setup [setup $design $name]
+        foreach bench $bench_names {
+            dict set decks $bench [deck $bench $setup]
         }
     }
     return $decks

@@ -62,7 +62,7 @@ namespace eval suksize::cells::ota {
         l_cmfb 0.5   gm_id_cmfb 18  gm_id_diode 10
         c_comp 0.23e-12  c_input 0.25e-12
         slew_margin 1.9  ugb_margin 1.9  pole_ratio 1.3  zero_factor 4.5  zero_factor_max 5.0
-        ab_share 0.6  replica_ratio 0.4  load_units 4
+        ab_share 0.6  replica_ratio 0.4  load_units 4  step_slew 1  size_kick 1  start_bench 1
         first_gain 700  sense_ratio 6  sense_cap 0.1e-12  cm_cap 0.1e-12
         wiring_stage1 50e-15  wiring_output 80e-15  wiring_source 150e-15  wiring_input 60e-15
         w_unit_max 5  w_bias_max 9  w_total_max 2000  bias_units 2  cmfb_units 2
@@ -117,10 +117,11 @@ namespace eval suksize::cells::ota {
 
     # Slew bench: an inverting stage of gain -1 around VCM, stepped by step_v a side at 20 ns
     # and back at 70 ns. Each output's slope is read between 20 % and 80 % of its own settled step.
-    variable slew {step_v 0.4 r_feedback 50e3 rise 50e-12 at 20e-9 back 70e-9 stop 120e-9}
+    variable slew {step_v 0.4 rise 50e-12 at 20e-9 back 70e-9 stop 120e-9}
 
-    # Common-mode kick: a charge into both virtual grounds in one nanosecond.
-    variable kick {charge 1e-15 at 20e-9 settle 70e-9 stop 120e-9}
+    # Common-mode kick: a charge into both virtual grounds in one nanosecond. The time step
+    # resolves an op-amp of step_ugb; a slower one takes a longer step in proportion, up to 3 times.
+    variable kick {charge 1e-15 at 20e-9 settle 70e-9 stop 120e-9 step 20e-12 step_ugb 96e6}
 
     # Start-up: supply, VCM and bias ramp together, then the last window is read.
     variable start {ramp 1e-6 stop 3e-6 window 0.5e-6}
@@ -253,6 +254,28 @@ proc suksize::cells::ota::currents_of {sizes ibias} {
         M1A $pair M1B $pair M3A $pair M3B $pair M5A $second M5B $second \
         M4A $replica M4B $replica M14A $replica M14B $replica M15A $class_ab M15B $class_ab \
         M7 $cmfb M8 $cmfb M10 $cmfb M11 $cmfb M12 $mirror M13 $mirror M6A $sink M6B $sink]
+}
+
+# Differential input at which the split-tail pair has moved a fraction of each half's current
+# to the other half: the degeneration takes fraction*I0*RD, and the pair's Vgs difference, in
+# weak inversion at gm/ID, takes 2/gm_id*atanh(fraction). RD is scaled by res_factor for the
+# kit's resistor corner.
+proc suksize::cells::ota::steering_input {sizes ibias fraction gm_id res_factor} {
+    foreach {name value} [list fraction $fraction gm/ID $gm_id "resistor factor" $res_factor "bias current" $ibias] {
+        suksize::number $value $name
+    }
+    if {$fraction <= 0 || $fraction >= 1} {
+        suksize::fail "steered fraction must be between 0 and 1, not $fraction"
+    }
+    if {$gm_id <= 0 || $res_factor <= 0 || $ibias <= 0} {
+        suksize::fail "gm/ID, resistor factor and bias current must be positive, not $gm_id, $res_factor and $ibias"
+    }
+    if {![dict exists $sizes RD w] || ![dict exists $sizes RD l]} {
+        suksize::fail "sizes lack the degeneration resistor RD"
+    }
+    set pair [dict get [currents_of $sizes $ibias] M0A]
+    set rd [expr {[xres_value [dict get $sizes RD w] [dict get $sizes RD l]] * $res_factor}]
+    return [expr {$fraction * $pair * $rd + 1.0 / $gm_id * log((1 + $fraction) / (1 - $fraction))}]
 }
 
 # Node voltages of the op-amp at one corner from the tables, and each device's Vds and Vdsat.
@@ -515,14 +538,14 @@ proc suksize::cells::ota::first_cut {targets load} {
 
 # The candidate with the layout's expected wiring capacitance added on its high-impedance
 # stage-1 nodes and on its outputs.
-proc suksize::cells::ota::candidate_netlist {sizes allowance} {
+proc suksize::cells::ota::candidate_netlist {sizes allowance {cell ota}} {
     lassign $allowance stage1 output source input
     foreach name {source input} {
         if {[set $name] eq ""} {
             set $name 0
         }
     }
-    set text [suksize::cell::netlist ota $sizes]
+    set text [suksize::cell::netlist ota $sizes $cell]
     set extra [format "CWA o1a VSS %g\nCWB o1b VSS %g\nCWP OUTP VSS %g\nCWN OUTN VSS %g\nCWSA sa VSS %g\nCWSB sb VSS %g\nCWIP INP VSS %g\nCWIN INN VSS %g\n.ends" \
         $stage1 $stage1 $output $output $source $source $input $input]
     return [regsub {\.ends[^\n]*\n?$} $text $extra]
@@ -609,7 +632,7 @@ proc suksize::cells::ota::simulated_margins {netlist corner setup dir} {
 
 proc suksize::cells::ota::size {design name work} {
     set targets [targets $design $name]
-    set setup [setup $design]
+    set setup [setup $design $name]
     set load [dict get $setup load]
     set s [dict get $targets settings]
     set corner [dict get $targets sizing_corner]
@@ -619,27 +642,43 @@ proc suksize::cells::ota::size {design name work} {
     set pm_min [dict get $targets pm_min]
     set slew_min [expr {[dict get $targets slew_min] / 1e6}]
     set history {}
-    set senses {gain_db min ugb_mhz min pm_deg min vn_nv max i_supply_ua max sr_v_us min excursion_mv max cm_decay max}
+    set senses {gain_db min ugb_mhz min pm_deg min vn_nv max i_supply_ua max}
+    set benches {ota_ac ota_noise ota_op}
+    set step_slew [expr {[dict get $s step_slew] != 0}]
+    if {$step_slew} {
+        lappend senses sr_v_us min excursion_mv max
+        lappend benches ota_slew
+    }
+    if {[dict get $s size_kick] != 0} {
+        lappend senses cm_decay max
+        lappend benches ota_kick
+    }
 
     for {set attempt 1} {$attempt <= int([dict get $s iterations])} {incr attempt} {
         dict set targets settings $s
         set cut [first_cut $targets $load]
         set dir [file join $work attempt$attempt]
         set netlist [file join $dir ota.spice]
-        suksize::write_file $netlist [candidate_netlist [dict get $cut sizes] $allowance]
-        set results [simulate $netlist $setup $corners $dir {ota_ac ota_noise ota_op ota_slew ota_kick}]
+        suksize::write_file $netlist [candidate_netlist [dict get $cut sizes] $allowance [dict get $setup name]]
+        set results [simulate $netlist $setup $corners $dir $benches]
         set worst [suksize::size::worst $results $senses]
         lassign [dict get $worst ugb_mhz] ugb ugb_corner
         lassign [dict get $worst pm_deg] pm pm_corner
-        lassign [dict get $worst sr_v_us] slew slew_corner
+        set slew -
+        set slew_text ""
+        set short_slew 0
+        if {$step_slew} {
+            lassign [dict get $worst sr_v_us] slew slew_corner
+            set slew_text [format "  least slew rate %.1f V/us (%s)" $slew [corner_name $slew_corner]]
+            set short_slew [expr {$slew < 1.03 * $slew_min}]
+        }
         lappend history [list $attempt [dict get $s ugb_margin] [dict get $s slew_margin] [dict get $s pole_ratio] \
             [dict get $s zero_factor] $ugb $pm $slew [lindex [dict get $worst gain_db] 0] [lindex [dict get $worst i_supply_ua] 0]]
-        puts stderr [format "size: attempt %d  least UGB %.1f MHz (%s)  least PM %.1f deg (%s)  least slew rate %.1f V/us (%s)  most current %.0f uA" \
-            $attempt $ugb [corner_name $ugb_corner] $pm [corner_name $pm_corner] $slew [corner_name $slew_corner] \
+        puts stderr [format "size: attempt %d  least UGB %.1f MHz (%s)  least PM %.1f deg (%s)%s  most current %.0f uA" \
+            $attempt $ugb [corner_name $ugb_corner] $pm [corner_name $pm_corner] $slew_text \
             [lindex [dict get $worst i_supply_ua] 0]]
         set short_ugb [expr {$ugb < 1.03 * $ugb_min}]
         set short_pm [expr {$pm < $pm_min + 1.5}]
-        set short_slew [expr {$slew < 1.03 * $slew_min}]
         if {!$short_ugb && !$short_pm && !$short_slew} {
             break
         }
@@ -657,16 +696,20 @@ proc suksize::cells::ota::size {design name work} {
         }
     }
     if {$short_ugb || $short_pm || $short_slew} {
-        suksize::fail [format "op-amp misses UGB %.0f MHz, PM %.0f deg or slew rate %.0f V/us after %d attempts (least %.1f MHz at %s, %.1f deg at %s, %.1f V/us at %s)" \
+        suksize::fail [format "op-amp misses UGB %.0f MHz, PM %.0f deg or slew rate %.0f V/us after %d attempts (least %.1f MHz at %s, %.1f deg at %s%s)" \
             $ugb_min $pm_min $slew_min [llength $history] $ugb [corner_name $ugb_corner] \
-            $pm [corner_name $pm_corner] $slew [corner_name $slew_corner]]
+            $pm [corner_name $pm_corner] [expr {$step_slew ? [format ", %.1f V/us at %s" $slew [corner_name $slew_corner]] : ""}]]
     }
-    foreach {figure limit sense scale text} [list \
+    set checks [list \
             gain_db [dict get $targets gain_min] min 1 "gain of %.1f dB at %s is below %.0f dB" \
             vn_nv [dict get $targets noise_max] max 1e-9 "noise of %.1f nV/rtHz at 1 MHz at %s is above %.0f nV/rtHz" \
             i_supply_ua [dict get $targets current_max] max 1e-6 "current of %.0f uA at %s is above %.0f uA" \
             excursion_mv [dict get $targets excursion_max] max 1e-3 "output common-mode excursion of %.1f mV at %s is above %.0f mV" \
-            cm_decay [dict get $targets cm_decay_max] max 1 "common mode keeps %.3f of its swing after a kick at %s, above %.3f"] {
+            cm_decay [dict get $targets cm_decay_max] max 1 "common mode keeps %.3f of its swing after a kick at %s, above %.3f"]
+    foreach {figure limit sense scale text} $checks {
+        if {($figure eq "excursion_mv" && !$step_slew) || ($figure eq "cm_decay" && [dict get $s size_kick] == 0)} {
+            continue
+        }
         lassign [dict get $worst $figure] value where
         if {($sense eq "min" && $value * $scale < $limit) || ($sense eq "max" && $value * $scale > $limit)} {
             suksize::fail [format "op-amp $text" $value [corner_name $where] [expr {$limit / $scale}]]
@@ -715,16 +758,22 @@ proc suksize::cells::ota::report {result} {
         "|---|---|---|---|---|---|---|---|---|"]
     dict for {corner figures} [dict get $result results] {
         set code [expr {[dict exists $figures trim_code] ? int([dict get $figures trim_code]) : "-"}]
-        lappend lines [format "| %s | %s | %.1f | %.1f | %.1f | %.1f | %.0f | %.1f | %.1f |" [corner_name $corner] $code \
+        set slewing {}
+        foreach name {sr_v_us excursion_mv} {
+            lappend slewing [expr {[dict exists $figures $name] ? [format %.1f [dict get $figures $name]] : "-"}]
+        }
+        lappend lines [format "| %s | %s | %.1f | %.1f | %.1f | %.1f | %.0f | %s | %s |" [corner_name $corner] $code \
             [dict get $figures gain_db] [dict get $figures ugb_mhz] [dict get $figures pm_deg] \
-            [dict get $figures vn_nv] [dict get $figures i_supply_ua] [dict get $figures sr_v_us] \
-            [dict get $figures excursion_mv]]
+            [dict get $figures vn_nv] [dict get $figures i_supply_ua] {*}$slewing]
     }
     lappend lines "" "| Attempt | UGB margin | Slew margin | Pole ratio | Zero factor | Least UGB (MHz) | Least PM (deg) | Least slew rate (V/us) | Least gain (dB) | Most current (uA) |" \
         "|---|---|---|---|---|---|---|---|---|---|"
     foreach entry [dict get $result history] {
         lassign $entry attempt margin slew_margin ratio zero ugb pm slew gain current
-        lappend lines [format "| %d | %.3f | %.3f | %.2f | %.1f | %.1f | %.1f | %.1f | %.1f | %.0f |" $attempt $margin $slew_margin \
+        if {$slew ne "-"} {
+            set slew [format %.1f $slew]
+        }
+        lappend lines [format "| %d | %.3f | %.3f | %.2f | %.1f | %.1f | %.1f | %s | %.1f | %.0f |" $attempt $margin $slew_margin \
             $ratio $zero $ugb $pm $slew $gain $current]
     }
     lappend lines "" "| Corner | Worst device | Vds - Vdsat (mV) |" "|---|---|---|"
@@ -737,29 +786,44 @@ proc suksize::cells::ota::report {result} {
 
 # LOAD
 
-# The integrating capacitor with the next integrator's input resistor and the a1 summing
-# resistor in parallel. c_load is the largest trim code at high MiM density, for sizing;
-# the benches set the code for each corner from the trim rule.
-proc suksize::cells::ota::ota_load {design} {
-    set bank [suksize::trim::bank $design [suksize::design::value $design {ota ota c1}]]
-    set cap_high [suksize::design::value $design {network cap_high}]
-    set r_next [suksize::design::value $design {network r_next}]
-    set r_sum [suksize::design::value $design {network r_sum1}]
-    foreach {name value} [list cap_high $cap_high r_next $r_next r_sum1 $r_sum] {
-        if {$value <= 0} {
-            suksize::fail "design value $name must be positive, not $value"
-        }
-    }
-    set c_load [expr {[suksize::trim::drawn $bank [dict get $bank top]] * $cap_high}]
-    set r_load [expr {$r_next * $r_sum / ($r_next + $r_sum)}]
-    return [dict create c_load $c_load r_load $r_load]
+# The integrating capacitor with the next integrator's pair and the summing resistor in
+# parallel. c_load is the largest trim code at high MiM density, for sizing; the benches set
+# the code for each corner from the trim rule.
+proc suksize::cells::ota::ota_load {design {name ota}} {
+    set setup [setup $design $name]
+    return [dict get $setup load]
 }
 
-proc suksize::cells::ota::setup {design} {
-    set bank [suksize::trim::bank $design [suksize::design::value $design {ota ota c1}]]
-    return [dict create load [ota_load $design] bank $bank switches [suksize::trim::switches $design $bank] \
-        r_dac [suksize::design::value $design {network r_dac}] \
-        ibias [suksize::design::value $design {ota ota ibias}] \
+proc suksize::cells::ota::setup {design {name ota}} {
+    if {![dict exists $design ota $name]} {
+        suksize::fail "design [dict get $design file] has no ota $name"
+    }
+    set spec [dict get $design ota $name]
+    if {![dict exists $spec integrator]} {
+        suksize::fail "ota $name lacks integrator, the integrator whose load it is sized for"
+    }
+    set integrator [dict get $spec integrator]
+    set net [suksize::cells::integrator::network $design $integrator]
+    if {[dict get $net ota] ne $name} {
+        suksize::fail "ota $name is sized for integrator $integrator, which is built around [dict get $net ota]"
+    }
+    set bank [dict get $net bank]
+    set cap_high [suksize::design::value $design {network cap_high}]
+    if {$cap_high <= 0} {
+        suksize::fail "design value cap_high must be positive, not $cap_high"
+    }
+    set c_load [expr {[suksize::trim::drawn $bank [dict get $bank top]] * $cap_high}]
+    set r_load [suksize::cells::integrator::output_load $design $integrator]
+    variable kick
+    set ugb [suksize::size::require $spec ugb_min "ota $name"]
+    if {$ugb <= 0} {
+        suksize::fail "ota $name ugb_min must be positive, not $ugb"
+    }
+    set kick_step [expr {[dict get $kick step] * min(3.0, max(1.0, [dict get $kick step_ugb] / $ugb))}]
+    return [dict create name $name load [dict create c_load $c_load r_load $r_load r_feedback [dict get $net r_input]] bank $bank \
+        kick_step $kick_step \
+        switches [suksize::trim::switches $design $bank] r_dac [dict get $net r_second] second [dict get $net second] \
+        ibias [suksize::size::require $spec ibias "ota $name"] \
         vcm [suksize::design::value $design {network vcm}]]
 }
 
@@ -770,7 +834,8 @@ proc suksize::cells::ota::setup {design} {
 proc suksize::cells::ota::surround {setup around {c1 grounded}} {
     set load [dict get $setup load]
     set map [list @CL@ [format %.4g [dict get $load c_load]] @RL@ [format %.4g [dict get $load r_load]] \
-        @IB@ [format %.4g [dict get $setup ibias]] @VCM@ [format %.4g [dict get $setup vcm]]]
+        @IB@ [format %.4g [dict get $setup ibias]] @VCM@ [format %.4g [dict get $setup vcm]] \
+        @CELL@ [expr {[dict exists $setup name] ? [dict get $setup name] : "ota"}]]
     if {$c1 eq "integrator"} {
         set outputs {
 * next stage and summing resistors
@@ -791,7 +856,7 @@ CLB outn vcm @CL@
 VDD vdd 0 {vdd}
 VCM vcm 0 @VCM@
 IB vdd ibn {ibias}
-XDUT vdd 0 inp inn outp outn vcm ibn ota
+XDUT vdd 0 inp inn outp outn vcm ibn @CELL@
 
 * 1 Tohm from every node to ground keeps the resistor models from overflowing. Operating points
 * take source stepping, not gmin stepping: after the trim alter, gmin stepping settled in false
@@ -845,22 +910,31 @@ proc suksize::cells::ota::integrator_network {setup vgp vgn sources} {
         lappend units "CU${bit}A outn u${bit}a $value" "CU${bit}B outp u${bit}b $value" "VB$bit vb$bit 0 0"
         incr bit
     }
-    set map [list @RIN@ [format %.4g [dict get $bank r_in]] @RDAC@ [format %.4g [dict get $setup r_dac]] \
+    set pair [dict get {dac DAC resonator resonator {} {}} [dict get $setup second]]
+    set rda ""
+    set rdb ""
+    if {$pair ne ""} {
+        set rda "RDA @VGP@ vcm @RDAC@ noisy=0\n"
+        set rdb "RDB @VGN@ vcm @RDAC@ noisy=0\n"
+    }
+    set map [list @RIN@ [format %.4g [dict get $bank r_in]] \
         @CF@ [format %.4g [dict get $bank c_min]] @UNITS@ [join $units \n] @VGP@ $vgp @VGN@ $vgn \
         @SP@ $sp @SN@ $sn @SWITCHES@ [bank_switches $setup $vgp a]\n[bank_switches $setup $vgn b]]
-    return [string map $map {
-* input and DAC resistors
+    if {$pair ne ""} {
+        lappend map @RDAC@ [format %.4g [dict get $setup r_dac]]
+    }
+    set title [expr {$pair eq "" ? "input resistors" : "input and $pair resistors"}]
+    return [string map $map [string map [list @TITLE@ $title @RDA@ $rda @RDB@ $rdb] {
+* @TITLE@
 RINA @SP@ @VGP@ @RIN@ noisy=0
-RDA @VGP@ vcm @RDAC@ noisy=0
-RINB @SN@ @VGN@ @RIN@ noisy=0
-RDB @VGN@ vcm @RDAC@ noisy=0
-
+@RDA@RINB @SN@ @VGN@ @RIN@ noisy=0
+@RDB@
 * C1 of each side, switches on the virtual-ground side
 CFA outn @VGP@ @CF@
 CFB outp @VGN@ @CF@
 @UNITS@
 @SWITCHES@
-}]
+}]]
 }
 
 # Loop gain: a differential probe breaks the loop between the virtual grounds and the op-amp's
@@ -881,15 +955,15 @@ LFB outp an 1e12
 @NETWORK@}] integrator]
 }
 
-# Slew bench: the integrator with r_feedback across each C1 and a copy of C1 across each input
-# resistor, so that a step of step_v a side asks each output for a step of step_v at once and
-# settles there. The step goes up at 'at' and back at 'back'.
+# Slew bench: the integrator with its input resistor's value across each C1 and a copy of C1
+# across each input resistor, so that a step of step_v a side asks each output for a step of
+# step_v at once and settles there. The step goes up at 'at' and back at 'back'.
 proc suksize::cells::ota::slew_fixture {setup} {
     variable slew
     set vcm [dict get $setup vcm]
     set step [dict get $slew step_v]
     set width [expr {[dict get $slew back] - [dict get $slew at]}]
-    set map [list @RF@ [format %.4g [dict get $slew r_feedback]] @HIGH@ [format %.4g [expr {$vcm + $step}]] \
+    set map [list @RF@ [format %.4g [dict get $setup bank r_in]] @HIGH@ [format %.4g [expr {$vcm + $step}]] \
         @LOW@ [format %.4g [expr {$vcm - $step}]] @AT@ [format %.4g [dict get $slew at]] \
         @EDGE@ [format %.4g [dict get $slew rise]] @WIDTH@ [format %.4g $width] \
         @CL@ [format %.4g [dict get $setup load c_load]] @NETWORK@ [integrator_network $setup inp inn {sp sn}]]
@@ -905,11 +979,10 @@ CSB sn inn @CL@
 @NETWORK@}] integrator]
 }
 
-# The integrator held at rest, with r_feedback across each C1 for its operating point; the
-# common-mode kick and start-up benches probe its common-mode loops through it.
+# The integrator held at rest, with its input resistor's value across each C1 for its operating
+# point; the common-mode kick and start-up benches probe its common-mode loops through it.
 proc suksize::cells::ota::rest_fixture {setup} {
-    variable slew
-    set map [list @RF@ [format %.4g [dict get $slew r_feedback]] @NETWORK@ [integrator_network $setup inp inn {vcm vcm}]]
+    set map [list @RF@ [format %.4g [dict get $setup bank r_in]] @NETWORK@ [integrator_network $setup inp inn {vcm vcm}]]
     return [surround $setup [string map $map {
 .nodeset v(outp)=@VCM@ v(outn)=@VCM@ v(inp)=@VCM@ v(inn)=@VCM@
 
@@ -920,11 +993,11 @@ RFB outp inn @RF@ noisy=0
 
 # Common-mode kick: kick_charge into each virtual ground at kick_at. The output common mode's
 # swing from kick_at to settle_from against its swing from there to kick_stop.
-proc suksize::cells::ota::kick_control {} {
+proc suksize::cells::ota::kick_control {setup} {
     variable kick
     lassign [lmap key {at settle stop} {format %.4g [dict get $kick $key]}] at settle stop
     return [join [list \
-        "tran 20p $stop" \
+        [format "tran %.3gp %s" [expr {[dict get $setup kick_step] * 1e12}] $stop] \
         "let output_cm = (v(outp)+v(outn))/2-v(vcm)" \
         "meas tran early_high max output_cm from=$at to=$settle" \
         "meas tran early_low min output_cm from=$at to=$settle" \
@@ -1027,7 +1100,10 @@ proc suksize::cells::ota::deck {name setup} {
     }
     append body [suksize::trim::bench_devices $bank]
     if {$name in {ota_ac ota_slew ota_kick ota_start}} {
-        set loads {r_load rla r_load rlb r_input rina r_input rinb r_dac rda r_dac rdb}
+        set loads {r_load rla r_load rlb r_input rina r_input rinb}
+        if {[dict get $setup r_dac] ne ""} {
+            lappend loads r_dac rda r_dac rdb
+        }
         if {$name in {ota_kick ota_start}} {
             lappend loads r_input rfa r_input rfb
         }
@@ -1044,8 +1120,10 @@ proc suksize::cells::ota::deck {name setup} {
             {c_load cla c_load clb r_load rla r_load rlb}]
     }
     if {$name in {ota_ac ota_slew ota_kick ota_start}} {
-        set resistors [format "let r_input = %.6g*r_ratio*drift\nlet r_dac = %.6g*r_ratio*drift" \
-            [dict get $bank r_in] [dict get $setup r_dac]]
+        set resistors [format "let r_input = %.6g*r_ratio*drift" [dict get $bank r_in]]
+        if {[dict get $setup r_dac] ne ""} {
+            append resistors [format "\nlet r_dac = %.6g*r_ratio*drift" [dict get $setup r_dac]]
+        }
         set at [string first "\nalter " $trim]
         set trim "[string range $trim 0 $at]$resistors\n[suksize::trim::bench_bank_control $bank \
             [dict get $setup switches] $units][string range $trim $at end]"
@@ -1121,7 +1199,7 @@ echo "vos_mv = $&vos_mv"
         }
         ota_kick {
             set title "* ota common-mode loops: a common-mode kick into the integrator's virtual grounds"
-            set control [kick_control]
+            set control [kick_control $setup]
         }
         ota_start {
             set title "* ota start-up in the integrator with supply, VCM and bias ramped together"
@@ -1134,12 +1212,21 @@ echo "vos_mv = $&vos_mv"
     return "$title\n$body\n.control\n$trim\n$control.endc\n.end\n"
 }
 
+# Every op-amp of the design gets the same benches, named after it: ota_ac, ota2_ac, ...
 proc suksize::cells::ota::benches {design} {
     variable bench_names
-    set setup [setup $design]
     set decks [dict create]
-    foreach bench $bench_names {
-        dict set decks $bench [deck $bench $setup]
+    foreach name [suksize::cell::named $design ota] {
+        set setup [setup $design $name]
+        variable choices
+        set settings [suksize::size::settings $choices [dict get $design ota $name] ota]
+        foreach kind $bench_names {
+            if {($kind eq "ota_slew" && [dict get $settings step_slew] == 0)
+                    || ($kind eq "ota_start" && [dict get $settings start_bench] == 0)} {
+                continue
+            }
+            dict set decks $name[string range $kind 3 end] [deck $kind $setup]
+        }
     }
     return $decks
 }

@@ -8,7 +8,7 @@ The integrators' time constants follow the product of the `res_xhigh_po` resisto
 
 The spread is read from the kit's model files under `$PDK_ROOT/sky130A/libs.tech/combined` at corner factor 1. The resistor body's sheet resistance is 1700, 2000 and 2300 Ω/sq at the low, nominal and high corners. Its temperature coefficients are TC1 = -0.00147 -5e-07·Rsheet per K and TC2 = 2.7e-06 per K² about 25 °C. ngspice drops these coefficients for this model, because the body is a voltage-dependent expression, so the study applies them itself. The MiM area capacitance is 1.78e-15, 2e-15 and 2.23e-15 F/µm² with an edge growth of 0.055, 0.150 and 0.245 µm, and the kit gives it no temperature coefficient.
 
-The ratio below is R·C relative to tt at 27 °C for one square capacitor of the first integrator's nominal 312.5 fF. The resistor's end resistance and width bias are left out.
+The ratio below is R·C relative to tt at 27 °C for one square capacitor of 312.5 fF, the first integrator's at a gain of 1. Its edge adds more spread than the larger capacitors of the scaled gains. The resistor's end resistance and width bias are left out.
 
 | R, C corner | −40 °C | 27 °C | 125 °C | Least | Greatest |
 |---|---|---|---|---|---|
@@ -26,18 +26,20 @@ The bank is drawn for R·C ratios from 0.590 to 1.500. For a measured ratio the 
 
 | Code | Drawn capacitance (fF) | Ratio it serves exactly |
 |---|---|---|
-| 0 | 208.3 | 1.500 |
-| 1 | 254.2 | 1.229 |
-| 2 | 300.1 | 1.041 |
-| 3 | 346.0 | 0.903 |
-| 4 | 391.9 | 0.797 |
-| 5 | 437.9 | 0.714 |
-| 6 | 483.8 | 0.646 |
-| 7 | 529.7 | 0.590 |
+| 0 | 327.4 | 1.500 |
+| 1 | 399.6 | 1.229 |
+| 2 | 471.7 | 1.041 |
+| 3 | 543.9 | 0.903 |
+| 4 | 616.0 | 0.797 |
+| 5 | 688.2 | 0.714 |
+| 6 | 760.3 | 0.646 |
+| 7 | 832.5 | 0.590 |
 
 ## Residual error
 
 With each corner and temperature trimmed by the rule, the residual α = nominal RC / trimmed RC runs from 0.826 (hh, −25 °C, ratio 1.488, code 1) to 0.999 (hh, 110 °C, ratio 1.042, code 2). An α above 1 means integrators that run fast.
+
+These are samples in 5 °C steps. Between them the rule can leave α anywhere from 0.8194, the fixed part over the fixed part and one unit, where a ratio lies just below 1.500, up to 1.0000, where a ratio equals a code's own. The integrator rows take this range.
 
 A code must then hold while the temperature moves by up to 40 °C, the design's calibration window. Over that window α runs from 0.765 (hh, calibrated at 50 °C, running at 10 °C) to 1.104 (hl, calibrated at 65 °C, running at 105 °C). This is the operating range of α.
 
@@ -69,7 +71,7 @@ Each state is scaled so that its largest peak at −3 dBFS, over seven points ac
 | k0 | 0.36586 |
 
 Here c1 is the first integrator's input and DAC gain (Ts over Rin·C1), c2 and c3 are the gains from one integrator to the next, g23 is the resonator's feedback into the second integrator, a1 to a3 are the feed-forward weights and k0 the direct path.
-The design file still sizes the first integrator for c1 = 1.000, which would drive x1 to 1.57 times its linear range at −3 dBFS. The first integrator's capacitor must grow by that factor when the integrator cell is built, and the first op-amp must then be sized for the larger load.
+The design file's coefficients are these, to 0.1 %.
 
 ## Sweep of the residual
 
@@ -103,6 +105,7 @@ The stable range, each edge bisected 10 times from the sweep, is α = 0.631 to 1
 | greatest | 0.999 | 67.4 | 0.796 | 9 | 66.8 | yes |
 
 The residual range lies inside the stable range with 1 dB of margin.
+The rule's range lies inside the stable range with 1 dB of margin.
 The operating range lies inside the stable range with 1 dB of margin.
 
 The design is accepted.
