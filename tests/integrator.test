@@ -105,18 +105,34 @@ test bank-both-fit "a fixed part and a largest unit that both fit are accepted" 
 
 # SIZE COMMAND ON BAD DESIGNS
 
-# Each design under tests/cases has a name of its own, so its build folder is fresh.
-foreach {name cell message} {
-    c1_low int1 {suksize: error: integrator int1: no code of a drawable bank reaches coefficient c1 = 0.1135: *}
-    c1_high int1 {suksize: error: integrator int1: no code of a drawable bank reaches coefficient c1 = 5.02: *}
-    bits0 int1 {suksize: error: trim_bits must be a whole number from 1 to 8, not 0*}
-    no_c3 int3 {suksize: error: integrator int3 takes its gain from coefficient c3, which the design's coefficients block lacks}
-    no_gain int2 {suksize: error: integrator int2 lacks gain}
-} {
-    test size-$name "bin/suksize size refuses tests/cases/integrator_$name.tcl and leaves no sizes for $cell" -setup {
+# Each bad design is tests/cases/integrator_layout.tcl with one change and a name of its own, so
+# that its build folder is fresh. It is written as a file, because bin/suksize reads the design
+# from the command line as a user's would be.
+proc case_design {name edits} {
+    global work
+    set text [suksize::read_file tests/cases/integrator_layout.tcl]
+    foreach {old new} [list "design integrator_layout\n" "design integrator_$name\n" {*}$edits] {
+        if {[string first $old $text] < 0} {
+            error "tests/cases/integrator_layout.tcl holds no '$old'"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    set path [file join $work cases integrator_$name.tcl]
+    suksize::write_file $path $text
+    return $path
+}
+
+set c1_line "    c1 0.63625\n"
+foreach {name edits cell message} [list \
+    c1_low [list $c1_line "    c1 0.1135\n"] int1 {suksize: error: integrator int1: no code of a drawable bank reaches coefficient c1 = 0.1135: *} \
+    c1_high [list $c1_line "    c1 5.02\n"] int1 {suksize: error: integrator int1: no code of a drawable bank reaches coefficient c1 = 5.02: *} \
+    bits0 [list "    trim_bits 3\n" "    trim_bits 0\n"] int1 {suksize: error: trim_bits must be a whole number from 1 to 8, not 0*} \
+    no_c3 [list "    c3 0.10410\n" ""] int3 {suksize: error: integrator int3 takes its gain from coefficient c3, which the design's coefficients block lacks} \
+    no_gain [list "    gain c2\n" ""] int2 {suksize: error: integrator int2 lacks gain}] {
+    test size-$name "bin/suksize size refuses the design with $name and leaves no sizes for $cell" -setup {
         file delete -force build/integrator_$name
     } -body {
-        run_size tests/cases/integrator_$name.tcl $cell
+        run_size [case_design $name $edits] $cell
     } -cleanup {
         file delete -force build/integrator_$name
     } -match glob -result [list 1 $message {0 0}]
@@ -125,7 +141,7 @@ foreach {name cell message} {
 test size-c1-inside "a c1 just over the least is sized and both files are written" -setup {
     file delete -force build/integrator_c1_inside
 } -body {
-    run_size tests/cases/integrator_c1_inside.tcl int1
+    run_size [case_design c1_inside [list $c1_line "    c1 0.1158\n"]] int1
 } -cleanup {
     file delete -force build/integrator_c1_inside
 } -result {0 {wrote build/integrator_c1_inside/int1/sizes.tcl} {1 1}}
@@ -137,7 +153,7 @@ test size-stale-removed "a refused sizing leaves no earlier sizes.tcl or sizing.
         suksize::write_file [file join build integrator_c1_low int1 $file] "# earlier run\n"
     }
 } -body {
-    lindex [run_size tests/cases/integrator_c1_low.tcl int1] 2
+    lindex [run_size [case_design c1_low [list $c1_line "    c1 0.1135\n"]] int1] 2
 } -cleanup {
     file delete -force build/integrator_c1_low
 } -result {0 0}

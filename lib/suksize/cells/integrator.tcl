@@ -1,7 +1,7 @@
 namespace eval suksize::cells::integrator {
     namespace path ::suksize::size
 
-    # The first integrator's form, the largest; configure sets each instance's own.
+    # Set for each instance by configure
     variable ports {}
     variable directions {}
     variable devices {}
@@ -29,8 +29,8 @@ namespace eval suksize::cells::integrator {
 
     variable bench_kinds {ac ramp}
 
-    # Ramp bench: the inputs step to their steepest values at 'at' and the virtual grounds are
-    # read until the outputs have moved by 'reach' of the linear range.
+    # Ramp bench: the inputs move to their steepest values from 'at', in 'rise' where they step,
+    # and the virtual grounds are read until the outputs have moved by 'reach' of the range.
     variable ramp {at 5e-9 rise 50e-12 reach 0.9}
 
     # AC bench: the calibration code and the frequency at which the switch poles are read
@@ -123,14 +123,10 @@ proc suksize::cells::integrator::check_bank {bank what name gain} {
     }
 }
 
-# Resistor and capacitor values of the load that the outputs drive: the next stage's pair and
-# the summing resistor, each to VCM.
+# Resistance that each output drives to VCM: the next stage's pair and the summing resistor
 proc suksize::cells::integrator::output_load {design name} {
     set net [network $design $name]
     lassign [dict get $net load] next pair
-    if {$pair ni {input resonator}} {
-        suksize::fail "integrator $name load must be {INTEGRATOR input|resonator}, not '[dict get $net load]'"
-    }
     set other [network $design $next]
     if {$pair eq "input"} {
         set r_next [dict get $other r_input]
