@@ -34,8 +34,8 @@ scaling {
 # VCM, VREFP and VREFN come from the reference block's ladder, so VCM stays 0.8 V at every supply,
 # within vcm_spread, the reference's own spread.
 # switch_ron is the on-resistance of a 10/0.15 um nfet_01v8 bank switch at ss, -40 C, 1.62 V with
-# its channel at VCM; each switch is sized so that it puts a pole at switch_pole*fs with its unit
-# at high MiM density.
+# its channel at VCM; each switch's width scales it for a pole at switch_pole*fs with its unit at
+# high MiM density.
 network {
     vcm 0.8
     vcm_spread 0.015

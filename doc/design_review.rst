@@ -535,3 +535,8 @@ separate reviewer read this work.
      - None. The rows are measured on the merged extraction with it.
      - The first op-amp's rows run on its own extraction with the 60 fF allowance, not on
        int1's.
+   * - I9. Notes overstated the first op-amp's crossover in int1 and the switch poles at high
+       MiM density, and wrote the trim rule as round.
+     - minor
+     - Narrowed; the study writes ceil.
+     - Sign-off's rebuild of ``doc/trim_study.md``; none for the notes.

@@ -599,7 +599,7 @@ proc suksize::study::markdown {path study} {
     lappend lines "Over the corners and −40 °C to 125 °C in 5 °C steps the ratio runs from [number [dict get $least ratio] 3] ([dict get $least corner], [number [dict get $least temp] 0] °C) to [number [dict get $greatest ratio] 3] ([dict get $greatest corner], [number [dict get $greatest temp] 0] °C)."
     lappend lines ""
     lappend lines "## Bank and rule" ""
-    lappend lines "The bank is drawn for R·C ratios from [number [expr {[dict get $bank c_nominal] / [suksize::trim::drawn $bank [dict get $bank top]]}] 3] to [number [expr {[dict get $bank c_nominal] / [dict get $bank c_min]}] 3]. For a measured ratio the rule takes code = round((C_nominal/ratio − C_min)/C_unit), held to 0 to [dict get $bank top]."
+    lappend lines "The bank is drawn for R·C ratios from [number [expr {[dict get $bank c_nominal] / [suksize::trim::drawn $bank [dict get $bank top]]}] 3] to [number [expr {[dict get $bank c_nominal] / [dict get $bank c_min]}] 3]. For a measured ratio the rule takes the smallest code whose drawn capacitance is at least C_nominal/ratio, code = ceil((C_nominal/ratio − C_min)/C_unit), held to 0 to [dict get $bank top]."
     lappend lines ""
     lappend lines "| Code | Drawn capacitance (fF) | Ratio it serves exactly |" "|---|---|---|"
     for {set code 0} {$code <= [dict get $bank top]} {incr code} {

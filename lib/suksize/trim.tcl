@@ -53,9 +53,9 @@ proc suksize::trim::drawn {bank code} {
     return [expr {[dict get $bank c_min] + $code * [dict get $bank c_unit]}]
 }
 
-# NMOS switch of each bank unit, sized so that its on-resistance and the unit at high MiM
-# density put a pole at pole_ratio*fs. switch_ron is the on-resistance of a 10/0.15 um device at
-# ss, -40 C, 1.62 V with its channel at VCM, the bank's slowest point.
+# NMOS switch of each bank unit, its width scaled from switch_ron for a pole at pole_ratio*fs
+# with the unit at high MiM density. switch_ron is the on-resistance of a 10/0.15 um device at
+# ss, -40 C, 1.62 V with its channel at VCM, the switch's slowest point.
 proc suksize::trim::switches {design bank} {
     set fs [suksize::design::value $design {loop fs}]
     set ron [suksize::design::value $design {network switch_ron}]

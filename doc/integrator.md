@@ -27,7 +27,7 @@ Each side has its input resistor, drawn as two series segments, and in int1 and 
 | TEST | input | int1 | connects OUTP to TP and OUTN to TN |
 | TP, TN | output | int1 | test outputs, open while TEST is low |
 
-Each series switch is sized so that its on-resistance with its unit puts a pole at 5·fs at ss, −40 °C, 1.62 V with the unit at high MiM density. The rule scales a 10/0.15 µm `nfet_01v8` that measured 10.7 kΩ there and rounds each finger up to the 10 nm grid, so that rounding never takes the pole below 5·fs.
+Each series switch is sized from a 10/0.15 µm `nfet_01v8` that measured 10.7 kΩ at ss, −40 °C, 1.62 V. The rule scales that on-resistance by the switch's width for a pole at 5·fs with the unit at high MiM density, and rounds each finger up to the 10 nm grid. The drawn switches, fingers of 4.33 to 5.00 µm, reach 5·fs at ss, −40 °C, 1.62 V with the locked ss corner's low MiM density, and fail 5·fs there with high MiM density. Slow transistors with high MiM density is not a corner of the specification.
 
 ## Layout
 
@@ -105,4 +105,4 @@ Worst figure of each row over the three locked corners, −40 °C and 125 °C, 1
 
 At 10 µA of bias the three op-amps draw at most 294, 211 and 211 µA (ff, 125 °C, 1.98 V), 716 µA together, which with the comparator's 200 µA row leaves 0.58 mA of the 1.5 mA budget for the DAC and the bias. At 13 µA they draw at most 377, 270 and 270 µA.
 
-The least α of int1 and int2 lies 0.2 % above the rule's bound. These points sit just past a code boundary, where the rule leaves the fixed part over the fixed part and one unit; the op-amp's share of the time constant moves them by a few tenths of a percent either way. The common-mode decay of ota2 is 0.048 against 0.05, and the switch poles stand 3.6 % above 5·fs, because each switch is sized for that point at high MiM density.
+The least α of int1 and int2 lies 0.2 % above the rule's bound. These points sit just past a code boundary, where the rule leaves the fixed part over the fixed part and one unit; the op-amp's share of the time constant moves them by a few tenths of a percent either way. The common-mode decay of ota2 is 0.048 against 0.05, and the switch poles stand 3.6 % above 5·fs at the locked ss corner, whose MiM density is low. High density adds 25 % of capacitance per area (2.23 against 1.78 fF/µm²), which takes them below 5·fs.

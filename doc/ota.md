@@ -30,11 +30,11 @@ A capacitor-coupled class-AB sink, driven from the same side's stage-1 node thro
 
 ## Load and benches
 
-The op-amp sits in the first integrator: an input and a DAC resistor of 50 kΩ into each virtual ground, C1 from each output to the opposite virtual ground, and the next integrator's input resistor in parallel with the a1 summing resistor, 33.3 kΩ, at each output. C1 takes the scaled c1 of `doc/trim_study.md` (0.636, in the design's `ota` section), 0.491 pF at nominal. It is a fixed part and a 3-bit binary bank with NMOS switches on the virtual-ground side. Each switch is sized so that its on-resistance with its unit at high MiM density puts a pole at 5·fs (`switch_ron` of 10.7 kΩ for a 10/0.15 µm device at ss, −40 °C, 1.62 V, which `tests/trim.test` measures within 10 %), 18, 35 and 69 µm for the three bits. The benches set the trim code that the tool's rule picks at each corner and temperature, from a sample resistor and MiM unit of the corner.
+The op-amp sits in the first integrator: an input and a DAC resistor of 50 kΩ into each virtual ground, C1 from each output to the opposite virtual ground, and the next integrator's input resistor in parallel with the a1 summing resistor, 33.3 kΩ, at each output. C1 takes the scaled c1 of `doc/trim_study.md` (0.636, in the design's `ota` section), 0.491 pF at nominal. It is a fixed part and a 3-bit binary bank with NMOS switches on the virtual-ground side. Each switch's width scales the on-resistance of a 10/0.15 µm device at ss, −40 °C, 1.62 V (`switch_ron`, 10.7 kΩ, which `tests/trim.test` measures within 10 %) for a pole at 5·fs with its unit at high MiM density, 18, 35 and 69 µm for the three bits. The drawn switches reach 5·fs at ss, −40 °C, 1.62 V with the locked ss corner's low MiM density, and fall short of it there with high MiM density (`doc/integrator.md`). The benches set the trim code that the tool's rule picks at each corner and temperature, from a sample resistor and MiM unit of the corner.
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| `ota_ac` | the integrator with its bank and switches, with a differential probe between the virtual grounds and the op-amp's inputs | `gain_db` and `ugb_mhz` from the op-amp's own gain Vod/Vid in place, `pm_deg` and `loop_mhz` from the integrator's loop gain |
+| `ota_ac` | the integrator with its bank and series switches, with a differential probe between the virtual grounds and the op-amp's inputs. The bank has no shunts, so a switched-out unit's plate floats, while the drawn integrator holds it at VCM and so loads the output more. | `gain_db` and `ugb_mhz` from the op-amp's own gain Vod/Vid in place, `pm_deg` and `loop_mhz` from the integrator's loop gain |
 | `ota_slew` | the integrator with 50 kΩ across each C1 and a copy of C1 across each input resistor; a 0.4 V step a side asks each output for a 0.4 V step at once | `sr_v_us`, the least of the four edges between 20 % and 80 % of each output's own step, and `excursion_mv`, the largest output common mode against VCM from the step on |
 | `ota_kick` | the integrator at rest, 1 fC of common-mode charge into both virtual grounds in 1 ns | `cm_decay`, the output common mode's swing 50 to 100 ns after the kick over its swing in the first 50 ns |
 | `ota_start` | the integrator at rest, supply, VCM and bias ramped together over 1 µs | `i_start_ua`, the mean supply current, and `ripple_start_mv`, the output common mode's peak to peak, both 2.5 to 3 µs |
@@ -123,6 +123,6 @@ The chosen circuit was reviewed before its layout by reading and small runs, and
 ## Open points
 
 - The offset row is a stretch row over 6 samples.
-- The bench load is the trim code that the rule picks from the kit's R and C. The modulator's benches will pick it from a calibration, and the first integrator's drawn bank then replaces the bench's.
+- The bench load is the trim code that the rule picks from the kit's R and C. The modulator's benches will pick it from a calibration, and the first integrator's drawn bank then replaces the bench's. The bench's bank leaves a switched-out unit's plate floating, while the drawn integrator holds it at VCM through its shunt, so that each switched-out unit loads the output to an AC ground. In the drawn first integrator the op-amp's crossover fails the 96 MHz row at ff with high R and C, 125 °C, 7 µA, where no bench of the project measures it. Every int1 row, run on its merged extraction with the shunts in place, holds there, and the calibration measures the op-amp's share of the time constant.
 - The bias current comes from an ideal source in the testbenches, swept over 7, 10 and 13 µA, and VCM is an ideal 0.8 V in the benches; the saturation check alone takes VCM ± 1.5 %.
 - The output CMFB has only 10 to 18 dB of DC loop gain. The output common mode holds because the 33 kΩ loads return to VCM, as the real loads do.

@@ -22,7 +22,7 @@ Over the corners and −40 °C to 125 °C in 5 °C steps the ratio runs from 0.5
 
 ## Bank and rule
 
-The bank is drawn for R·C ratios from 0.590 to 1.500. For a measured ratio the rule takes code = round((C_nominal/ratio − C_min)/C_unit), held to 0 to 7.
+The bank is drawn for R·C ratios from 0.590 to 1.500. For a measured ratio the rule takes the smallest code whose drawn capacitance is at least C_nominal/ratio, code = ceil((C_nominal/ratio − C_min)/C_unit), held to 0 to 7.
 
 | Code | Drawn capacitance (fF) | Ratio it serves exactly |
 |---|---|---|
